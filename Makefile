@@ -1,0 +1,42 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RTL      := rtl/bulroic_ctrl.sv
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist rtl conversion test pytest rtl-test signoff
+
+all: netlist rtl conversion
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without ~/.xschem, and a burst of starts needs undo in memory
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+
+rtl: build/rtl/bulroic_cosim.vvp
+
+build/rtl/bulroic_cosim.vvp: $(RTL) rtl/bulroic_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/range_ends.vvp: $(RTL) tests/rtl/range_ends_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+conversion: netlist rtl
+	signoff sim signoff/bulroic.toml conversion --corner tt
+
+test: netlist rtl pytest rtl-test signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+rtl-test: build/rtl/range_ends.vvp
+	vvp -n $< | tee build/rtl/range_ends.log
+	@grep -q ' 0 failed' build/rtl/range_ends.log
+
+signoff: netlist rtl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,0 +1,87 @@
+`timescale 1ns / 1ps
+
+module range_ends_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start = 1'b0;
+    logic       comp = 1'b0;
+    logic [9:0] dout;
+    logic       valid, ovr, unr, strobe;
+    logic       rst, s1, sin, can, rrst, gate;
+    logic [2:0] cfen, cdsen;
+    logic [4:0] trimo;
+
+    int failures = 0;
+    int checks = 0;
+    int trip_at;
+    int strobe_count;
+
+    bulroic_ctrl dut (
+        .clk, .rst_n, .start, .comp,
+        .gain(2'd0), .cdsg(2'd0), .trim(5'd12),
+        .rst, .s1, .sin, .can, .rrst, .strobe,
+        .cfen, .cdsen, .trimo, .gate,
+        .dout, .valid, .ovr, .unr
+    );
+
+    always #10 clk = !clk;
+
+    // comparator: trips on strobe number trip_at and holds, 3 ns after the edge
+    always @(posedge strobe) begin
+        strobe_count = strobe_count + 1;
+        if (trip_at > 0 && strobe_count >= trip_at) comp <= #3 1'b1;
+    end
+
+    function automatic int from_gray(input logic [9:0] g);
+        logic [9:0] b;
+        b[9] = g[9];
+        for (int i = 8; i >= 0; i--) b[i] = b[i + 1] ^ g[i];
+        return b;
+    endfunction
+
+    task automatic line(input int trip, input int code, input bit over, input bit under);
+        strobe_count = 0;
+        trip_at = trip;
+        comp = (trip == 0) ? 1'b1 : 1'b0;
+        if (trip < 0) trip_at = 0;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        wait (valid === 1'b1);
+        checks++;
+        if (from_gray(dout) !== code || ovr !== over || unr !== under) begin
+            failures++;
+            $display("FAIL trip %0d: code %0d ovr %b unr %b, expected %0d %b %b",
+                     trip, from_gray(dout), ovr, unr, code, over, under);
+        end
+        wait (rst === 1'b1 && dut.running === 1'b0);
+        comp = 1'b0;
+        repeat (5) @(posedge clk);
+    endtask
+
+    initial begin
+        repeat (3) @(posedge clk);
+        rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+
+        line(2, 1, 0, 0);
+        line(103, 102, 0, 0);
+        line(1, 0, 0, 1);
+        line(0, 0, 0, 1);
+        line(1022, 1021, 0, 0);
+        line(1023, 1022, 0, 0);
+        line(1024, 1023, 0, 0);
+        line(-1, 1023, 1, 0);
+
+        $display("range_ends: %0d passed, %0d failed", checks - failures, failures);
+        $finish;
+    end
+
+    initial begin
+        #400ms;
+        $display("range_ends: timeout");
+        $display("range_ends: 0 passed, 1 failed");
+        $finish;
+    end
+
+endmodule

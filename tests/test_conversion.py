@@ -1,0 +1,87 @@
+import subprocess
+import sys
+
+import pytest
+
+from meas.conversion import read_lines
+from meas.gray import binary_to_gray, bits_to_int, gray_to_binary, logic_level
+
+
+def test_gray_round_trip():
+    for value in range(1024):
+        assert gray_to_binary(binary_to_gray(value)) == value
+
+
+def test_gray_known_values():
+    # neighbours differ in one bit, and 1023 is 1000000000 in Gray
+    assert binary_to_gray(102) == 0b0001010101
+    assert binary_to_gray(1023) == 0b1000000000
+    assert gray_to_binary(0b1000000000) == 1023
+    assert gray_to_binary(0b0000000011) == 2
+
+
+def test_bits_msb_first():
+    assert bits_to_int([1, 0, 0, 0, 0, 0, 0, 0, 0, 0]) == 512
+    assert bits_to_int([0, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 1
+    with pytest.raises(ValueError):
+        bits_to_int([0, 2])
+
+
+def test_logic_level_rejects_midrail():
+    assert logic_level(1.19, 1.2) == 1
+    assert logic_level(0.01, 1.2) == 0
+    with pytest.raises(ValueError):
+        logic_level(0.6, 1.2)
+
+
+def line(name, code, trip, valid=1.2, ovr=0.0, unr=0.0):
+    gray = binary_to_gray(code)
+    bits = " ".join("1.2" if gray >> (9 - i) & 1 else "0" for i in range(10))
+    return f"line {name} {trip} {valid} {ovr} {unr} {bits}\n"
+
+
+def test_net_code_signal_less_dark(tmp_path):
+    (tmp_path / "conversion.txt").write_text(line("dark", 33, 29.9) + line("signal", 135, 31.5))
+    result = subprocess.run(
+        [sys.executable, "-m", "meas.conversion"],
+        env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDL": "1.2", "PATH": ""},
+        capture_output=True, text=True, check=True)
+    assert "dark_code = 33" in result.stdout
+    assert "signal_code = 135" in result.stdout
+    assert "net_code = 102" in result.stdout
+    assert "net_trip_ns = 1600.00" in result.stdout
+
+
+def test_lines_in_either_order(tmp_path):
+    path = tmp_path / "conversion.txt"
+    path.write_text(line("signal", 135, 31.5) + line("dark", 40, 29.9))
+    lines = read_lines(path, 1.2)
+    assert lines["signal"]["code"] - lines["dark"]["code"] == 95
+
+
+def test_missing_valid_fails(tmp_path):
+    path = tmp_path / "conversion.txt"
+    path.write_text(line("dark", 33, 29.9, valid=0.0))
+    with pytest.raises(ValueError):
+        read_lines(path, 1.2)
+
+
+def test_garbled_and_missing_fail(tmp_path):
+    path = tmp_path / "conversion.txt"
+    path.write_text("line dark 29.9 1.2 0\n")
+    with pytest.raises(ValueError):
+        read_lines(path, 1.2)
+    result = subprocess.run(
+        [sys.executable, "-m", "meas.conversion"],
+        env={"SIGNOFF_DIR": str(tmp_path / "none"), "SIGNOFF_VDDL": "1.2", "PATH": ""},
+        capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_one_line_only_fails(tmp_path):
+    (tmp_path / "conversion.txt").write_text(line("dark", 33, 29.9))
+    result = subprocess.run(
+        [sys.executable, "-m", "meas.conversion"],
+        env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDL": "1.2", "PATH": ""},
+        capture_output=True, text=True)
+    assert result.returncode != 0
