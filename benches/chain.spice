@@ -1,0 +1,75 @@
+* whole-chain harness: channel, panel rows, references, bias and the control logic in d_cosim
+* rows: the dark row is read by the first line, the signal row (charge qsig) by the second
+
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/models/panel.spice
+
+.param vref_int=0.70 vref_cds=2.20 vramp0=2.25 vpos=1.70 vcal=0.50
+* the conversion deck's measure windows follow these times
+.param tstart1=0.5u tstart2=50.7u trow=40.5u
+.param gain1=0 gain0=0 cdsg1=0 cdsg0=0
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+
+* supplies and references, each through its own source resistance
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddl}
+vrefint refint_s 0 {vref_int}
+rrefint refint_s refint 100
+vrefcds refcds_s 0 {vref_cds}
+rrefcds refcds_s refcds 100
+vramp0 ramp0_s 0 {vramp0}
+rramp0 ramp0_s ramp0 100
+vvpos vpos_s 0 {vpos}
+rvpos vpos_s vpos 100
+vvcal vcal_s 0 {vcal}
+rvcal vcal_s vcal 100
+ibias avdd ibias 10u
+
+* panel: one data line, two rows
+xline in far panel_line
+xrowdark gate_dark far panel_pixel q=0
+xrowsig gate_sig far panel_pixel q={qsig}
+xgdark req_dark dvdd gate_dark panel_gate
+xgsig req_sig dvdd gate_sig panel_gate
+breqdark req_dark 0 v = time < trow ? v(gate) : 0
+breqsig req_sig 0 v = time < trow ? 0 : v(gate)
+
+xchan avdd dvdd 0 ibias in refint refcds ramp0 vpos vcal
++ rst s1 sin can rrst strobe cfen0 cfen1 cfen2 cdsen0 cdsen1 cdsen2
++ trim0 trim1 trim2 trim3 trim4 comp channel
+
+* control logic
+vrstn rstn_a 0 pwl(0 0 0.2u 0 0.201u {vddl})
+vstart start_a 0 pwl(0 0 {tstart1} 0 {tstart1 + 1n} {vddl} {tstart1 + 30n} {vddl} {tstart1 + 31n} 0
++ {tstart2} 0 {tstart2 + 1n} {vddl} {tstart2 + 30n} {vddl} {tstart2 + 31n} 0)
+vgain1 gain1_a 0 {gain1 * vddl}
+vgain0 gain0_a 0 {gain0 * vddl}
+vcdsg1 cdsg1_a 0 {cdsg1 * vddl}
+vcdsg0 cdsg0_a 0 {cdsg0 * vddl}
+vtrim4 trim4_a 0 {trim4 * vddl}
+vtrim3 trim3_a 0 {trim3 * vddl}
+vtrim2 trim2_a 0 {trim2 * vddl}
+vtrim1 trim1_a 0 {trim1 * vddl}
+vtrim0 trim0_a 0 {trim0 * vddl}
+
+aclock 0 clk_d clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
+ain [rstn_a start_a comp gain1_a gain0_a cdsg1_a cdsg0_a trim4_a trim3_a trim2_a trim1_a trim0_a]
++ [rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d] tologic
+.model tologic adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl} rise_delay=10p fall_delay=10p
+
+acontrol [clk_d rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [rst_d s1_d sin_d can_d rrst_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
++ trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
++ valid_d ovr_d unr_d] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bulroic_cosim.vvp"]
+
+aout [rst_d s1_d sin_d can_d rrst_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
++ trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
++ valid_d ovr_d unr_d]
++ [rst s1 sin can rrst strobe cfen2 cfen1 cfen0 cdsen2 cdsen1 cdsen0
++ trim4 trim3 trim2 trim1 trim0 gate d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr unr] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vddl} out_undef={0.5 * vddl} t_rise=100p t_fall=100p
+
+* analog trip: the ramp crosses the held CDS output
+btrip trip 0 v = v(xchan.vramp) - v(xchan.vcds)
