@@ -1,0 +1,65 @@
+bulroic front-end noise, integrator to CDS output, .noise weighted by the CDS response
+
+.include $ROOT/benches/models/panel.spice
+
+.param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50
+
+vavdd avdd 0 {vdd}
+vrefint refint_s 0 {vref_int}
+rrefint refint_s refint 100
+vrefcds refcds_s 0 {vref_cds}
+rrefcds refcds_s refcds 100
+vvpos vpos_s 0 {vpos}
+rvpos vpos_s vpos 100
+vvcal vcal_s 0 {vcal}
+rvcal vcal_s vcal 100
+ibint avdd ibint 10u
+ibcds avdd ibcds 10u
+
+* integrating, with the reset switch and S1 open and SIN closed; CF 0.5 pF, x1, trim 16
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+vs1 s1 0 0
+vs1b s1b 0 {vdd}
+vsin sin 0 {vdd}
+vsinb sinb 0 0
+vcan can 0 0
+vcanb canb 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* open switches get a noiseless DC path
+lint out in 1g
+lcds vcds sum 1g
+
+* test charge into the input for the gain
+iac 0 in dc 0 ac 1
+
+xline in far panel_line
+xint avdd 0 in out out refint ibint rst rstb low low low can canb low low low low high vpos vcal integrator
+xlpf avdd 0 out vlpf lpf
+xcds avdd 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb high high high cds
+ccmp vcds 0 30f
+
+.control
+op
+let out_v = v(out)
+let in_v = v(in)
+let sum_v = v(sum)
+let vcds_v = v(vcds)
+let out_err_mv = 1000 * abs(v(out) - v(refint))
+let cds_err_mv = 1000 * abs(v(vcds) - v(refcds))
+print out_v in_v sum_v vcds_v out_err_mv cds_err_mv
+
+ac dec 10 1k 1k
+let charge_gain = abs(v(vcds)[0]) * 2 * pi * 1k
+echo "charge_gain $&charge_gain" > noise_setup.txt
+echo "cds_period 23e-6" >> noise_setup.txt
+echo "c1 2e-12" >> noise_setup.txt
+echo "c2 2e-12" >> noise_setup.txt
+
+noise v(vcds) iac dec 40 100 1g
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+.endc
+.end
