@@ -4,11 +4,17 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL      := rtl/bulroic_ctrl.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl conversion test pytest rtl-test signoff
+.PHONY: all netlist rtl timing conversion test pytest rtl-test signoff
 
 all: netlist rtl conversion
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) timing
+
+# phase times for the decks, from the sequencer's count table
+timing: build/line_timing.spice
+
+build/line_timing.spice: rtl/bulroic_ctrl.sv meas/line_timing.py
+	python3 -m meas.line_timing $@
 
 # xschem exits 1 without ~/.xschem, and a burst of starts needs undo in memory
 build/xschem/%.spice: xschem/%.sch

@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
 module bulroic_ctrl #(
-    parameter int RST_END   = 100,
-    parameter int S1_END    = 300,
-    parameter int GATE_END  = 1100,
-    parameter int SIN_END   = 1450,
-    parameter int LINE_END  = 2500,
+    parameter int RST_END   = 300,
+    parameter int S1_END    = 500,
+    parameter int GATE_END  = 1300,
+    parameter int SIN_END   = 1650,
+    parameter int LINE_END  = 2700,
     parameter int SYNC_LAG  = 2
 ) (
     input  logic       clk,

@@ -27,10 +27,13 @@ module range_ends_tb;
 
     always #10 clk = !clk;
 
-    // comparator: trips on strobe number trip_at and holds, 3 ns after the edge
+    // comparator: answers every strobe after answer_ns, and is high from strobe trip_at on
+    // (trip_at 0: high from the start, below 0: never)
+    int answer_ns = 3;
+
     always @(posedge strobe) begin
         strobe_count = strobe_count + 1;
-        if (trip_at > 0 && strobe_count >= trip_at) comp <= #3 1'b1;
+        comp <= #(answer_ns) (trip_at == 0 || (trip_at > 0 && strobe_count >= trip_at));
     end
 
     function automatic int from_gray(input logic [9:0] g);
@@ -40,22 +43,23 @@ module range_ends_tb;
         return b;
     endfunction
 
-    task automatic line(input int trip, input int code, input bit over, input bit under);
+    // a line whose comparator holds start_level from the line before until the first strobe
+    task automatic line(input int trip, input int code, input bit over, input bit under,
+                        input bit start_level = 1'b0, input int answer = 3);
         strobe_count = 0;
         trip_at = trip;
-        comp = (trip == 0) ? 1'b1 : 1'b0;
-        if (trip < 0) trip_at = 0;
+        answer_ns = answer;
+        comp = start_level;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         wait (valid === 1'b1);
         checks++;
         if (from_gray(dout) !== code || ovr !== over || unr !== under) begin
             failures++;
-            $display("FAIL trip %0d: code %0d ovr %b unr %b, expected %0d %b %b",
-                     trip, from_gray(dout), ovr, unr, code, over, under);
+            $display("FAIL trip %0d, comp %b at start, answer %0d ns: code %0d ovr %b unr %b, expected %0d %b %b",
+                     trip, start_level, answer, from_gray(dout), ovr, unr, code, over, under);
         end
         wait (rst === 1'b1 && dut.running === 1'b0);
-        comp = 1'b0;
         repeat (5) @(posedge clk);
     endtask
 
@@ -73,12 +77,20 @@ module range_ends_tb;
         line(1024, 1023, 0, 0);
         line(-1, 1023, 1, 0);
 
+        // COMP still high from the line before, answering late in the count
+        line(103, 102, 0, 0, 1'b1, 3);
+        line(103, 102, 0, 0, 1'b1, 18);
+        line(2, 1, 0, 0, 1'b1, 18);
+        line(1, 0, 0, 1, 1'b1, 18);
+        line(-1, 1023, 1, 0, 1'b1, 18);
+        line(1024, 1023, 0, 0, 1'b0, 18);
+
         $display("range_ends: %0d passed, %0d failed", checks - failures, failures);
         $finish;
     end
 
     initial begin
-        #400ms;
+        #800ms;
         $display("range_ends: timeout");
         $display("range_ends: 0 passed, 1 failed");
         $finish;
