@@ -41,34 +41,68 @@ def line(name, code, trip, valid=1.2, ovr=0.0, unr=0.0):
 
 
 def test_net_code_signal_less_dark(tmp_path):
-    (tmp_path / "conversion.txt").write_text(line("dark", 33, 29.9) + line("signal", 135, 31.5))
+    # trip times count from each line's own ramp release
+    (tmp_path / "conversion.txt").write_text(line("dark", 33, 0.66) + line("signal", 135, 2.7))
+    figures = run_post(tmp_path)
+    assert figures["dark_code"] == 33
+    assert figures["signal_code"] == 135
+    assert figures["net_code"] == 102
+    assert figures["net_trip_ns"] == pytest.approx(2040.0)
+    assert figures["range_flags"] == 0
+
+
+def run_post(folder, *args):
     result = subprocess.run(
-        [sys.executable, "-m", "meas.conversion"],
-        env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDL": "1.2", "PATH": ""},
+        [sys.executable, "-m", "meas.conversion", *args],
+        env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDDL": "1.2", "PATH": ""},
         capture_output=True, text=True, check=True)
-    assert "dark_code = 33" in result.stdout
-    assert "signal_code = 135" in result.stdout
-    assert "net_code = 102" in result.stdout
-    assert "net_trip_ns = 1600.00" in result.stdout
+    return {name: float(value) for name, value in
+            (row.split(" = ") for row in result.stdout.splitlines())}
+
+
+def test_range_lines(tmp_path):
+    (tmp_path / "conversion.txt").write_text(
+        line("dark", 32, 0.65) + line("over", 1023, 0.0, ovr=1.2)
+        + line("bright", 131, 2.6) + line("under", 0, 0.0, unr=1.2))
+    figures = run_post(tmp_path, "range")
+    assert figures["over_code"] == 1023 and figures["over_flag"] == 1
+    assert figures["bright_net_code"] == 99
+    assert figures["under_code"] == 0 and figures["under_flag"] == 1
+    assert figures["stray_flags"] == 0
+
+
+def test_range_flag_on_wrong_line_counts(tmp_path):
+    (tmp_path / "conversion.txt").write_text(
+        line("dark", 0, 0.0, unr=1.2) + line("over", 1023, 0.0)
+        + line("bright", 131, 2.6) + line("under", 0, 0.0, unr=1.2))
+    figures = run_post(tmp_path, "range")
+    assert figures["over_flag"] == 0
+    assert figures["stray_flags"] == 1
+
+
+def test_range_needs_every_line(tmp_path):
+    (tmp_path / "conversion.txt").write_text(line("dark", 32, 0.65) + line("bright", 131, 2.6))
+    with pytest.raises(subprocess.CalledProcessError):
+        run_post(tmp_path, "range")
 
 
 def test_lines_in_either_order(tmp_path):
     path = tmp_path / "conversion.txt"
-    path.write_text(line("signal", 135, 31.5) + line("dark", 40, 29.9))
+    path.write_text(line("signal", 135, 2.7) + line("dark", 40, 0.66))
     lines = read_lines(path, 1.2)
     assert lines["signal"]["code"] - lines["dark"]["code"] == 95
 
 
 def test_missing_valid_fails(tmp_path):
     path = tmp_path / "conversion.txt"
-    path.write_text(line("dark", 33, 29.9, valid=0.0))
+    path.write_text(line("dark", 33, 0.66, valid=0.0))
     with pytest.raises(ValueError):
         read_lines(path, 1.2)
 
 
 def test_garbled_and_missing_fail(tmp_path):
     path = tmp_path / "conversion.txt"
-    path.write_text("line dark 29.9 1.2 0\n")
+    path.write_text("line dark 0.66 1.2 0\n")
     with pytest.raises(ValueError):
         read_lines(path, 1.2)
     result = subprocess.run(
@@ -79,7 +113,7 @@ def test_garbled_and_missing_fail(tmp_path):
 
 
 def test_one_line_only_fails(tmp_path):
-    (tmp_path / "conversion.txt").write_text(line("dark", 33, 29.9))
+    (tmp_path / "conversion.txt").write_text(line("dark", 33, 0.66))
     result = subprocess.run(
         [sys.executable, "-m", "meas.conversion"],
         env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDDL": "1.2", "PATH": ""},
