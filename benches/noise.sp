@@ -1,11 +1,13 @@
 bulroic front-end noise, integrator to CDS output, .noise weighted by the CDS response
 
 .include $ROOT/benches/models/panel.spice
+.include $ROOT/build/line_timing.spice
 
 .param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50
+.csparam cds_period={t_sin_end - t_s1_end}
 
 vavdd avdd 0 {vdd}
-vrefint refint_s 0 {vref_int}
+vrefint refint_s 0 dc {vref_int} ac 0
 rrefint refint_s refint 100
 vrefcds refcds_s 0 {vref_cds}
 rrefcds refcds_s refcds 100
@@ -16,7 +18,7 @@ rvcal vcal_s vcal 100
 ibint avdd ibint 10u
 ibcds avdd ibcds 10u
 
-* integrating, with the reset switch and S1 open and SIN closed; CF 0.5 pF, x1, trim 16
+* integrating phase at cf 0.5 pF, x1 and trim 16
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vs1 s1 0 0
@@ -28,11 +30,11 @@ vcanb canb 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* open switches get a noiseless DC path
+* open switches get a noiseless dc path
 lint out in 1g
 lcds vcds sum 1g
 
-* test charge into the input for the gain
+* test current into the input for the charge gain
 iac 0 in dc 0 ac 1
 
 xline in far panel_line
@@ -51,15 +53,22 @@ let out_err_mv = 1000 * abs(v(out) - v(refint))
 let cds_err_mv = 1000 * abs(v(vcds) - v(refcds))
 print out_v in_v sum_v vcds_v out_err_mv cds_err_mv
 
-ac dec 10 1k 1k
-let charge_gain = abs(v(vcds)[0]) * 2 * pi * 1k
+ac lin 1 1k 1k
+let charge_gain = abs(v(vcds)) * 2 * pi * 1k
 echo "charge_gain $&charge_gain" > noise_setup.txt
-echo "cds_period 23e-6" >> noise_setup.txt
+echo "cds_period $&cds_period" >> noise_setup.txt
 echo "c1 2e-12" >> noise_setup.txt
 echo "c2 2e-12" >> noise_setup.txt
 
 noise v(vcds) iac dec 40 100 1g
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
+
+* ota white noise through vref, read well above the flicker corner
+alter vrefint acmag = 1
+noise v(vcds) vrefint lin 2 100k 1meg 1
+setplot noise3
+set filetype=ascii
+write ota_noise.raw
 .endc
 .end

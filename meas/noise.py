@@ -1,18 +1,17 @@
-"""Input-referred noise of the front end from a .noise run.
+"""Input-referred noise of the front end from the .noise runs of benches/noise.sp.
 
-The deck writes into $SIGNOFF_DIR:
-- noise_spectrum.txt, wrdata of onoise_spectrum at VCDS (frequency, V/rtHz);
-- noise_setup.txt, lines "name value": charge_gain (V/C at VCDS), cds_period (s),
-  c1 and c2 (F) of the CDS stage.
+The CDS stage subtracts two samples cds_period apart, so the output density is weighted
+by 4 sin^2(pi f T), replaced by its mean of 2 above 20/T where a log sweep cannot follow
+the ripple. The two sampling instants that .noise cannot see add kT/C2 and
+kT/C1 (C1/C2)^2 at the output.
 
-The CDS stage takes the difference of two samples cds_period apart, so the output noise
-density is weighted by |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T). Above 20/T the weight is
-replaced by its mean of 2, because a log sweep cannot follow the ripple there. The two
-sampling instants that .noise cannot see (S1 opening across C2, SIN opening on C1) add
-kT/C2 and kT/C1 (C1/C2)^2 at the output.
+The OTA's own input noise is the sum of the contributions of the integrator's OTA
+devices (instances xm*) divided by the gain from the source in series with VREF_INT,
+so the line, the switches and the later stages are left out of it.
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -65,6 +64,58 @@ def read_setup(path):
     return setup
 
 
+def read_raw(path):
+    """Names and rows of an ASCII raw file with real values."""
+    lines = open(path).read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path} is not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    words = " ".join(lines[values:]).split()
+    if len(names) != count or len(words) != points * (count + 1):
+        raise ValueError(f"{path}: expected {points} points of {count} values")
+    rows = []
+    for point in range(points):
+        chunk = words[point * (count + 1):(point + 1) * (count + 1)]
+        if int(chunk[0]) != point:
+            raise ValueError(f"{path}: point {point} is out of place")
+        rows.append([float(word) for word in chunk[1:]])
+    return names, np.array(rows)
+
+
+def ota_input_noise(names, rows, instance="xint"):
+    """(frequency, V/rtHz) of the OTA devices of one integrator, referred to its input."""
+    device = re.compile(rf"onoise_\w\.{instance}\.xm\w*\.nsg13_hv_[np]mos")
+    columns = [index for index, name in enumerate(names) if device.fullmatch(name)]
+    if not columns:
+        raise ValueError(f"no OTA device of {instance} in the noise run")
+    try:
+        frequency = rows[:, names.index("frequency")]
+        gain = rows[:, names.index("onoise_spectrum")] / rows[:, names.index("inoise_spectrum")]
+    except ValueError:
+        raise ValueError("the noise run has no frequency or total spectra") from None
+    output = np.sqrt(np.sum(rows[:, columns] ** 2, axis=1))
+    if np.any(~np.isfinite(gain)) or np.any(gain <= 0):
+        raise ValueError("the gain from VREF is not positive")
+    return frequency, output / gain
+
+
+def resistor_noise(names, rows, instance="xlpf"):
+    """V/rtHz of the rppd resistors of one instance; the kit's resistor must be noisy."""
+    resistor = re.compile(rf"onoise_\w\.{instance}\.xr\w*\.nr1")
+    columns = [index for index, name in enumerate(names) if resistor.fullmatch(name)]
+    if not columns:
+        raise ValueError(f"no rppd resistor of {instance} in the noise run")
+    total = np.sqrt(np.sum(rows[:, columns] ** 2, axis=1))
+    if not np.all(total > 0):
+        raise ValueError(f"the rppd resistors of {instance} make no noise")
+    return total
+
+
 def electrons(variance_v2, charge_gain):
     return math.sqrt(variance_v2) / charge_gain / ELECTRON
 
@@ -84,6 +135,14 @@ def main():
     print(f"enc_sampled_e = {electrons(sampled, gain):.1f}")
     print(f"vcds_rms_uv = {1e6 * math.sqrt(continuous + sampled):.2f}")
     print(f"charge_gain_v_per_pc = {gain * 1e-12:.4f}")
+
+    names, rows = read_raw(os.path.join(folder, "ota_noise.raw"))
+    frequency, en = ota_input_noise(names, rows)
+    lpf = resistor_noise(names, rows)
+    print(f"* lpf resistors at VCDS, {frequency[0] / 1e3:g} kHz: {1e9 * lpf[0]:.2f} nV/rtHz")
+    for at, value in zip(frequency, en):
+        print(f"* ota input noise at {at / 1e3:g} kHz: {1e9 * value:.3f} nV/rtHz")
+    print(f"ota_en_nv = {1e9 * en[np.argmax(frequency)]:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 import pytest
 
-from meas.noise import cds_weight, electrons, sampled_variance, weighted_variance
+from meas.noise import (cds_weight, electrons, ota_input_noise, read_raw, resistor_noise, sampled_variance,
+                        weighted_variance)
 
 
 def one_pole(fc, s0, points=4000):
@@ -60,6 +61,72 @@ def test_garbled_spectrum_fails():
         weighted_variance(frequency[:3], np.ones(3), 23e-6)
 
 
+def write_raw(path, columns):
+    """An ASCII raw file of real vectors, as ngspice writes it with filetype=ascii."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.15e}")
+        lines += [f"\t{columns[name][point]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ota_columns(gain=50.0, pair=3e-9, sink=1.5e-9, switch=12e-9):
+    """Two frequencies; each OTA device and one switch seen at the output through gain."""
+    devices = {"onoise_n.xint.xm1.nsg13_hv_pmos": pair, "onoise_n.xint.xm2.nsg13_hv_pmos": pair,
+               "onoise_n.xint.xmn1.nsg13_hv_nmos": sink, "onoise_n.xint.xmn2.nsg13_hv_nmos": sink}
+    output = math.sqrt(sum(value ** 2 for value in devices.values()) + switch ** 2) * gain
+    columns = {"frequency": [1e5, 1e6], "inoise_spectrum": [output / gain] * 2}
+    columns.update({name: [value * gain] * 2 for name, value in devices.items()})
+    # the component of a device total must not be counted twice
+    columns["onoise_n.xint.xm1.nsg13_hv_pmos_idid"] = [pair * gain] * 2
+    columns["onoise_n.xint.xsrn.nsg13_hv_nmos"] = [switch * gain] * 2
+    columns["onoise_n.xlpf.xr1.nr1"] = [30e-9, 5e-9]
+    columns["onoise_n.xlpf.xr2.nr1"] = [40e-9, 5e-9]
+    columns["onoise_spectrum"] = [output] * 2
+    return columns
+
+
+@pytest.mark.parametrize("gain", [50.0, 100.0])
+def test_ota_noise_sums_the_ota_devices_alone(tmp_path, gain):
+    write_raw(tmp_path / "ota.raw", ota_columns(gain))
+    frequency, en = ota_input_noise(*read_raw(tmp_path / "ota.raw"))
+    assert list(frequency) == [1e5, 1e6]
+    assert en == pytest.approx([math.sqrt(2 * 3e-9 ** 2 + 2 * 1.5e-9 ** 2)] * 2, rel=1e-6)
+
+
+def test_resistor_noise_is_read_and_must_be_there(tmp_path):
+    columns = ota_columns()
+    write_raw(tmp_path / "ota.raw", columns)
+    assert resistor_noise(*read_raw(tmp_path / "ota.raw"))[0] == pytest.approx(50e-9)
+    columns["onoise_n.xlpf.xr1.nr1"] = columns["onoise_n.xlpf.xr2.nr1"] = [0.0, 0.0]
+    write_raw(tmp_path / "silent.raw", columns)
+    with pytest.raises(ValueError, match="no noise"):
+        resistor_noise(*read_raw(tmp_path / "silent.raw"))
+
+
+def test_garbled_raw_fails(tmp_path):
+    write_raw(tmp_path / "ota.raw", ota_columns())
+    text = (tmp_path / "ota.raw").read_text()
+    (tmp_path / "short.raw").write_text(text[:len(text) - 40])
+    with pytest.raises(ValueError):
+        read_raw(tmp_path / "short.raw")
+    (tmp_path / "wrong.raw").write_text(text.replace("Values:", "Binary:"))
+    with pytest.raises(ValueError):
+        read_raw(tmp_path / "wrong.raw")
+    columns = ota_columns()
+    del columns["onoise_n.xint.xm1.nsg13_hv_pmos"], columns["onoise_n.xint.xm2.nsg13_hv_pmos"]
+    del columns["onoise_n.xint.xmn1.nsg13_hv_nmos"], columns["onoise_n.xint.xmn2.nsg13_hv_nmos"]
+    del columns["onoise_n.xint.xm1.nsg13_hv_pmos_idid"]
+    write_raw(tmp_path / "empty.raw", columns)
+    with pytest.raises(ValueError, match="no OTA device"):
+        ota_input_noise(*read_raw(tmp_path / "empty.raw"))
+
+
 def run(folder):
     return subprocess.run([sys.executable, "-m", "meas.noise"],
                           env={"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": "27", "PATH": ""},
@@ -73,7 +140,11 @@ def test_end_to_end_and_missing_setup(tmp_path):
     assert result.returncode != 0
     (tmp_path / "noise_setup.txt").write_text("charge_gain 2e12\ncds_period 23e-6\nc1 2e-12\nc2 2e-12\n")
     result = run(tmp_path)
+    assert result.returncode != 0
+    write_raw(tmp_path / "ota_noise.raw", ota_columns())
+    result = run(tmp_path)
     assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("ota_en_nv = ")[1].split()[0]) == pytest.approx(1e9 * math.sqrt(22.5e-18), rel=1e-3)
     expected_v2 = 2 * (20e-9) ** 2 * math.pi / 2 * 1e5 + sampled_variance(2e-12, 2e-12, 27)
     enc = float(result.stdout.split("enc_e = ")[1].split()[0])
     assert enc == pytest.approx(electrons(expected_v2, 2e12), rel=0.03)
