@@ -1,13 +1,15 @@
 * front-end harness: panel line, integrator, LPF and CDS stage, driven line after line
-* each line lasts tperiod: reset 0-2 us, S1 0-6 us, gate and canceller 6-22 us, SIN 0-29 us
 
 .include $ROOT/benches/models/panel.spice
+.include $ROOT/build/line_timing.spice
 
-.param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50 tperiod=30u tedge=2n
+.param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50 tedge=2n
 .param cfen0=0 cfen1=0 cfen2=0 cdsen0=1 cdsen1=1 cdsen2=1
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
+* supplies and references; the cds has its own supply source for its current
 vavdd avdd 0 {vdd}
+vavddcds avddcds 0 {vdd}
 vdvdd dvdd 0 {vddl}
 vrefint refint_s 0 {vref_int}
 rrefint refint_s refint 100
@@ -18,18 +20,18 @@ rvpos vpos_s vpos 100
 vvcal vcal_s 0 {vcal}
 rvcal vcal_s vcal 100
 ibint avdd ibint 10u
-ibcds avdd ibcds 10u
+ibcds avddcds ibcds 10u
 
-* phase drives at AVDD level, as from the level shifters
-vrst rst_s 0 pulse({vdd} 0 2u {tedge} {tedge} {tperiod - 2u - tedge} {tperiod})
-vrstb rstb_s 0 pulse(0 {vdd} 2u {tedge} {tedge} {tperiod - 2u - tedge} {tperiod})
-vs1 s1_s 0 pulse({vdd} 0 6u {tedge} {tedge} {tperiod - 6u - tedge} {tperiod})
-vs1b s1b_s 0 pulse(0 {vdd} 6u {tedge} {tedge} {tperiod - 6u - tedge} {tperiod})
-vcan can_s 0 pulse(0 {vdd} 6u {tedge} {tedge} 16u {tperiod})
-vcanb canb_s 0 pulse({vdd} 0 6u {tedge} {tedge} 16u {tperiod})
-vsin sin_s 0 pulse({vdd} 0 29u {tedge} {tedge} {tperiod - 29u - tedge} {tperiod})
-vsinb sinb_s 0 pulse(0 {vdd} 29u {tedge} {tedge} {tperiod - 29u - tedge} {tperiod})
-vgate gate 0 pulse(0 {vddl} 6u {tedge} {tedge} 16u {tperiod})
+* phase drives at AVDD level, as from the level shifters, repeated every line
+vrst rst_s 0 pulse({vdd} 0 {t_rst_end} {tedge} {tedge} {t_line_end - t_rst_end - tedge} {t_line_end})
+vrstb rstb_s 0 pulse(0 {vdd} {t_rst_end} {tedge} {tedge} {t_line_end - t_rst_end - tedge} {t_line_end})
+vs1 s1_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_line_end - t_s1_end - tedge} {t_line_end})
+vs1b s1b_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_line_end - t_s1_end - tedge} {t_line_end})
+vcan can_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_end})
+vcanb canb_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_end})
+vsin sin_s 0 pulse({vdd} 0 {t_sin_end} {tedge} {tedge} {t_line_end - t_sin_end - tedge} {t_line_end})
+vsinb sinb_s 0 pulse(0 {vdd} {t_sin_end} {tedge} {tedge} {t_line_end - t_sin_end - tedge} {t_line_end})
+vgate gate 0 pulse(0 {vddl} {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_end})
 rrst rst_s rst 100
 rrstb rstb_s rstb 100
 rs1 s1_s s1 100
@@ -55,6 +57,8 @@ vt4 t4 0 {trim4 * vdd}
 xline in far panel_line
 xint avdd 0 in out out refint ibint rst rstb cf0 cf1 cf2 can canb t0 t1 t2 t3 t4 vpos vcal integrator
 xlpf avdd 0 out vlpf lpf
-xcds avdd 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb cd0 cd1 cd2 cds
+xcds avddcds 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb cd0 cd1 cd2 cds
+
 * comparator input and routing, estimated
 ccmp vcds 0 30f
+cwire vcds 0 15f

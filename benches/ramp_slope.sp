@@ -11,19 +11,28 @@ rrrstb rrstb_s rrstb 100
 
 xbias avdd 0 ibias ibint ibcds ibramp ibcmp bias
 xramp avdd 0 vramp ibramp rrst rrstb ramp0 ramp
+
 * comparator input and routing, estimated
-cload vramp 0 45f
-* the other mirror outputs into diode loads like the blocks'
-vint ibint 0 0.7
-vcds ibcds 0 0.7
-vcmp ibcmp 0 0.7
+ccmp vramp 0 30f
+cwire vramp 0 15f
+
+* the other bias outputs into diodes like their blocks' inputs
+xlint ibint ibint 0 0 sg13_hv_nmos w=14u l=8u ng=2
+xlcds ibcds ibcds 0 0 sg13_hv_nmos w=8u l=2u ng=2
+xlcmp0 ibcmp ibcmp 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xlcmp1 ibcmp ibcmp 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xlcmp2 ibcmp ibcmp 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xlcmp3 ibcmp ibcmp 0 0 sg13_hv_nmos w=2u l=4u ng=1
+
+.tran 20n 20u
 
 .control
 save vramp
-tran 20n 20u
+run
 meas tran early find v(vramp) at=3u
 meas tran late find v(vramp) at=19u
 let counts_per_volt = 800 / (early - late)
 echo "counts_per_volt $&counts_per_volt" > ramp_slope.txt
+print counts_per_volt
 .endc
 .end

@@ -28,6 +28,21 @@ def header_at(header, temp, vdd):
     return text
 
 
+def expand(text, root, depth=0):
+    """The deck with $ROOT set and its .include files put in line, so that it runs in any folder."""
+    if depth > 8:
+        raise ValueError("includes nest deeper than 8 levels")
+    lines = []
+    for line in text.replace("$ROOT", root).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            with open(words[1].strip("'\"")) as handle:
+                lines.append(expand(handle.read(), root, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def read_figure(path, name):
     with open(path) as handle:
         fields = handle.read().split()
@@ -44,7 +59,7 @@ def simulate(folder, tag, header, netlist, root):
     for bench, figure in BENCHES:
         run = os.path.join(folder, f"{tag}_{bench}")
         with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
-            lines = handle.read().replace("$ROOT", root).splitlines()
+            lines = expand(handle.read(), root).splitlines()
         options = ".options method=gear reltol=1e-4"
         run_deck(run, "\n".join([lines[0], header, netlist, options] + lines[1:]) + "\n")
         figures[figure] = read_figure(os.path.join(run, f"{bench}.txt"), figure)

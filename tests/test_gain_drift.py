@@ -1,6 +1,6 @@
 import pytest
 
-from meas.gain_drift import drift_pct, header_at, read_figure
+from meas.gain_drift import drift_pct, expand, header_at, read_figure
 
 HEADER = "* ss\n.lib models mos_ss\n.temp -20\n.param vdd=3.0\n.param vddl=1.08\n"
 
@@ -43,3 +43,16 @@ def test_read_figure(tmp_path):
         read_figure(path, "charge_gain_v_per_pc")
     with pytest.raises(OSError):
         read_figure(tmp_path / "missing.txt", "charge_gain_v_per_pc")
+
+
+def test_expand_puts_includes_in_line(tmp_path):
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "panel.spice").write_text(".subckt panel_line IN FAR\n.ends\n")
+    (tmp_path / "harness.spice").write_text(".include $ROOT/models/panel.spice\nvavdd avdd 0 {vdd}\n")
+    text = expand("title\n.include $ROOT/harness.spice\n.end\n", str(tmp_path))
+    assert text.splitlines() == ["title", ".subckt panel_line IN FAR", ".ends", "vavdd avdd 0 {vdd}", ".end"]
+
+
+def test_expand_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(OSError):
+        expand(".include $ROOT/missing.spice\n", str(tmp_path))

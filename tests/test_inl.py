@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from meas import inl
+
+RAMP_DECK = """bulroic ramp linearity
+.param cramp=4p ibias=10u tcount=20n vramp0_level=2.25 vref_cds=2.20
+.param t_release=4u t_edge=3n
+"""
+
+
+def write_ramp(folder, vramp, deck=RAMP_DECK):
+    count = np.arange(len(vramp))
+    rows = ["count vramp"] + [f"{c:d} {v:.9f}" for c, v in zip(count, vramp)]
+    (folder / "ramp.dat").write_text("\n".join(rows) + "\n")
+    (folder / "run.sp").write_text(deck)
+
+
+def write_cds(folder, charge, vcds):
+    rows = ["charge vcds"] + [f"{q:g} {v:.9f}" for q, v in zip(charge, vcds)]
+    (folder / "inl_cds.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_best_line_recovers_slope_and_bow():
+    x = np.linspace(0, 10, 101)
+    slope, offset, deviation = inl.best_line(x, 3 - 0.5 * x, 0, 10)
+    assert slope == pytest.approx(-0.5)
+    assert offset == pytest.approx(3)
+    assert deviation == pytest.approx(0, abs=1e-12)
+
+    # a parabola's worst deviation from its least-squares line over [0, 1] is 1/6 of its bow
+    x = np.linspace(0, 1, 2001)
+    assert inl.best_line(x, x * x, 0, 1)[2] == pytest.approx(1 / 6, rel=1e-3)
+
+
+@pytest.mark.parametrize("bumps", [(0.004, -0.001), (-0.001, 0.004), (-0.004, 0.001), (0.001, -0.004)])
+def test_best_line_takes_the_larger_bump_in_either_order(bumps):
+    x = np.linspace(0, 100, 101)
+    y = 2.0 - 0.01 * x
+    y[30] += bumps[0]
+    y[70] += bumps[1]
+    deviation = inl.best_line(x, y, 0, 100)[2]
+    assert 0.0038 < deviation < 0.0041
+
+
+def test_best_line_keeps_to_its_window():
+    x = np.linspace(0, 100, 101)
+    y = -0.01 * x
+    y[5] += 1.0
+    assert inl.best_line(x, y, 10, 90)[2] == pytest.approx(0, abs=1e-12)
+
+
+def test_best_line_rejects_bad_input():
+    with pytest.raises(inl.InlError):
+        inl.best_line([0, 1, 2], [0, 1], 0, 2)
+    with pytest.raises(inl.InlError):
+        inl.best_line([0, 1, 2, 3], [0, 1, np.nan, 3], 0, 3)
+    with pytest.raises(inl.InlError):
+        inl.best_line([0, 1, 2, 3], [0, 1, 2, 3], 2, 2)
+    with pytest.raises(inl.InlError):
+        inl.inl_pct([0, 1, 2, 3], [0, 1, 2, 3], 0, 3, 0)
+
+
+def test_ramp_figures(tmp_path):
+    count = np.arange(1024)
+    ideal = 10e-6 / 32 / 4e-12 * 20e-9
+    slope = 1.01 * ideal
+    vramp = 2.20 + 0.05 - 0.001 - slope * count + 0.4e-3 * np.sin(np.pi * count / 1023)
+    write_ramp(tmp_path, vramp)
+    figures = inl.ramp(tmp_path)
+    assert figures["slope_mv_per_count"] == pytest.approx(1e3 * slope, rel=1e-3)
+    assert figures["slope_err_pct"] == pytest.approx(1.0, abs=0.05)
+    assert 0.01 < figures["inl_pct"] < 0.03
+    assert figures["release_step_mv"] == pytest.approx(1.0, abs=0.4)
+    assert figures["pedestal_mv"] == pytest.approx(49.0, abs=0.4)
+    assert figures["pedestal_codes"] == pytest.approx(figures["pedestal_mv"] / figures["slope_mv_per_count"])
+
+
+def test_ramp_scales_with_the_span(tmp_path):
+    count = np.arange(1024)
+    bow = 0.4e-3 * np.sin(np.pi * count / 1023)
+    write_ramp(tmp_path, 2.25 - 1.5625e-3 * count + bow)
+    full = inl.ramp(tmp_path)["inl_pct"]
+    write_ramp(tmp_path, 2.25 - 0.78125e-3 * count + bow)
+    half = inl.ramp(tmp_path)["inl_pct"]
+    assert half == pytest.approx(2 * full, rel=1e-3)
+
+
+def test_ramp_rejects_a_rising_ramp(tmp_path):
+    write_ramp(tmp_path, 0.6 + 1.5625e-3 * np.arange(1024))
+    with pytest.raises(inl.InlError):
+        inl.ramp(tmp_path)
+
+
+def test_ramp_rejects_missing_and_garbled_input(tmp_path):
+    with pytest.raises(inl.InlError):
+        inl.ramp(tmp_path)
+    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1000))
+    with pytest.raises(inl.InlError):
+        inl.ramp(tmp_path)
+    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1024), deck="bulroic ramp\n.param cramp=4p\n")
+    with pytest.raises(inl.InlError):
+        inl.ramp(tmp_path)
+    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1024))
+    (tmp_path / "ramp.dat").write_text("count vramp\n0 2.25\n1 oops\n")
+    with pytest.raises(inl.InlError):
+        inl.ramp(tmp_path)
+
+
+def test_cds_figures(tmp_path):
+    charge = 0.08 * np.arange(1, 10)
+    vcds = 2.2 - 2.0 * charge
+    vcds[4] -= 0.002
+    write_cds(tmp_path, charge, vcds)
+    figures = inl.cds(tmp_path)
+    assert figures["gain_v_per_pc"] == pytest.approx(2.0, rel=2e-3)
+    # 2 mV on one of nine points leaves 8/9 of it against the line
+    assert figures["inl_pct"] == pytest.approx(100 * 0.002 * 8 / 9 / 1.6, rel=1e-3)
+
+
+def test_cds_rejects_a_rising_output(tmp_path):
+    charge = 0.08 * np.arange(1, 10)
+    write_cds(tmp_path, charge, 0.6 + 2.0 * charge)
+    with pytest.raises(inl.InlError):
+        inl.cds(tmp_path)
+
+
+def test_cds_rejects_missing_and_short_input(tmp_path):
+    with pytest.raises(inl.InlError):
+        inl.cds(tmp_path)
+    charge = 0.08 * np.arange(1, 9)
+    write_cds(tmp_path, charge, 2.2 - 2.0 * charge)
+    with pytest.raises(inl.InlError):
+        inl.cds(tmp_path)
+    (tmp_path / "inl_cds.txt").write_text("charge vcds\n0.08 2.04\n0.16\n")
+    with pytest.raises(inl.InlError):
+        inl.cds(tmp_path)
+
+
+def test_main_needs_its_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert inl.main(["cds"]) != 0
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert inl.main(["cds"]) != 0
+    assert inl.main(["slope"]) != 0
+    charge = 0.08 * np.arange(1, 10)
+    write_cds(tmp_path, charge, 2.2 - 2.0 * charge)
+    assert inl.main(["cds"]) == 0
+    assert "gain_v_per_pc = 2" in capsys.readouterr().out
