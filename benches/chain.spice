@@ -1,12 +1,13 @@
 * whole-chain harness: channel, panel rows, references, bias and the control logic in d_cosim
-* rows: the dark row is read by the first line, the signal row (charge qsig) by the second
+* line k starts at t_first + k t_period and reads panel row k, which holds charge q<k>
 
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/models/panel.spice
+.include $ROOT/build/line_timing.spice
 
 .param vref_int=0.70 vref_cds=2.20 vramp0=2.25 vpos=1.70 vcal=0.50
-* the conversion deck's measure windows follow these times
-.param tstart1=0.5u tstart2=50.7u trow=40.5u
+.param t_first=0.5u t_gap=1u t_period={t_line_end + t_gap}
+.param q0=0 q1=0 q2=0 q3=0
 .param gain1=0 gain0=0 cdsg1=0 cdsg0=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
@@ -25,14 +26,20 @@ vvcal vcal_s 0 {vcal}
 rvcal vcal_s vcal 100
 ibias avdd ibias 10u
 
-* panel: one data line, two rows
+* panel: one data line, a row for each line
 xline in far panel_line
-xrowdark gate_dark far panel_pixel q=0
-xrowsig gate_sig far panel_pixel q={qsig}
-xgdark req_dark dvdd gate_dark panel_gate
-xgsig req_sig dvdd gate_sig panel_gate
-breqdark req_dark 0 v = time < trow ? v(gate) : 0
-breqsig req_sig 0 v = time < trow ? 0 : v(gate)
+xrow0 gate0 far panel_pixel q={q0}
+xrow1 gate1 far panel_pixel q={q1}
+xrow2 gate2 far panel_pixel q={q2}
+xrow3 gate3 far panel_pixel q={q3}
+xgate0 req0 dvdd gate0 panel_gate
+xgate1 req1 dvdd gate1 panel_gate
+xgate2 req2 dvdd gate2 panel_gate
+xgate3 req3 dvdd gate3 panel_gate
+breq0 req0 0 v = time < t_first + t_period ? v(gate) : 0
+breq1 req1 0 v = time >= t_first + t_period && time < t_first + 2 * t_period ? v(gate) : 0
+breq2 req2 0 v = time >= t_first + 2 * t_period && time < t_first + 3 * t_period ? v(gate) : 0
+breq3 req3 0 v = time >= t_first + 3 * t_period ? v(gate) : 0
 
 xchan avdd dvdd 0 ibias in refint refcds ramp0 vpos vcal
 + rst s1 sin can rrst strobe cfen0 cfen1 cfen2 cdsen0 cdsen1 cdsen2
@@ -40,8 +47,7 @@ xchan avdd dvdd 0 ibias in refint refcds ramp0 vpos vcal
 
 * control logic
 vrstn rstn_a 0 pwl(0 0 0.2u 0 0.201u {vddl})
-vstart start_a 0 pwl(0 0 {tstart1} 0 {tstart1 + 1n} {vddl} {tstart1 + 30n} {vddl} {tstart1 + 31n} 0
-+ {tstart2} 0 {tstart2 + 1n} {vddl} {tstart2 + 30n} {vddl} {tstart2 + 31n} 0)
+vstart start_a 0 pulse(0 {vddl} {t_first} 1n 1n 30n {t_period})
 vgain1 gain1_a 0 {gain1 * vddl}
 vgain0 gain0_a 0 {gain0 * vddl}
 vcdsg1 cdsg1_a 0 {cdsg1 * vddl}
@@ -70,6 +76,10 @@ aout [rst_d s1_d sin_d can_d rrst_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cd
 + [rst s1 sin can rrst strobe cfen2 cfen1 cfen0 cdsen2 cdsen1 cdsen0
 + trim4 trim3 trim2 trim1 trim0 gate d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr unr] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddl} out_undef={0.5 * vddl} t_rise=100p t_fall=100p
+
+* d_cosim gives its outputs only from the first time step, so every switch is open at the
+* operating point. These hold the nodes that are then left floating at their reset levels.
+.ic v(in)={vref_int} v(xchan.sum)={vref_cds} v(xchan.xcds.x)={vref_int}
 
 * analog trip: the ramp crosses the held CDS output
 btrip trip 0 v = v(xchan.vramp) - v(xchan.vcds)

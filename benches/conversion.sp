@@ -1,40 +1,34 @@
-bulroic whole chain, a dark line and a 0.08 pC line
+bulroic whole chain, a dark line then a 0.08 pC line
 
-.param qsig=0.08p
 .include $ROOT/benches/chain.spice
+.param q1=0.08p nlines=2
 
-* The run stops a few ns after the second line's code is valid, because the code is
-* read 2 ns after VALID and a measure past the end of the run fails.
-bvalid2 valid2_s 0 v = time > tstart2 + 1u ? v(valid) : 0
-rvalid2 valid2_s valid2 1k
-cvalid2 valid2 0 10p
+* The run stops 10 ns after the last line's VALID, because the code is read 2 ns after
+* VALID and a measure past the end of the run fails.
+bdone done_s 0 v = time > t_first + (nlines - 1) * t_period + 1u ? v(valid) : 0
+rdone done_s done 1k
+cdone done 0 10p
+.csparam t_stop={t_first + nlines * t_period}
 
 .control
-save in xchan.out xchan.vlpf xchan.vcds xchan.vramp trip valid valid2 ovr unr
+save in xchan.out xchan.vlpf xchan.vcds xchan.vramp trip valid done ovr unr rrst
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 comp gate
-stop when v(valid2) > 0.5
-tran 2n 110u
-meas tran tvalid1 when v(valid)=0.5 rise=1
-meas tran tvalid2 when v(valid)=0.5 rise=2
-meas tran tripdark when v(trip)=0 fall=1 from=28u to=tvalid1
-meas tran tripsig when v(trip)=0 fall=1 from=78u to=tvalid2
+stop when v(done) > 0.5
+tran 20n $&t_stop
+set names = ( dark signal )
 let line = 1
-while line <= 2
-  if line = 1
-    let at = tvalid1 + 2n
-    let tripus = tripdark * 1e6
-    set name = dark
-  else
-    let at = tvalid2 + 2n
-    let tripus = tripsig * 1e6
-    set name = signal
-  end
+foreach name $names
+  meas tran release when v(rrst)=0.5 fall=$&line
+  meas tran ready when v(valid)=0.5 rise=$&line
+  meas tran tripped when v(trip)=0 fall=1 from=$&release to=$&ready
+  let trip_us = (tripped - release) * 1e6
+  let at = ready + 2n
   set row = ""
   foreach node valid ovr unr d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
     meas tran level find v($node) at=$&at
     set row = "$row $&level"
   end
-  echo "line $name $&tripus $row" >> conversion.txt
+  echo "line $name $&trip_us $row" >> conversion.txt
   let line = line + 1
 end
 .endc

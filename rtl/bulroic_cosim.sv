@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // One input and one output vector, because d_cosim maps ports by position.
 module bulroic_cosim (

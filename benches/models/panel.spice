@@ -5,8 +5,9 @@ cpd pix 0 {cpd}
 cgd GATE COL {cgd}
 * channel conductance ramps from zero at 0 V of gate to 1/ron at 10 V and above, so the off tft holds the preset exactly
 btft pix COL i = min(max(v(GATE) / 10, 0), 1) * (v(pix) - v(COL)) / ron
-* preset: sets the pixel at the operating point, then leaks with a time constant of about 700 s
-rpreset pix preset 1e15
+* preset: holds the pixel at its charge for the first 100 ns, then lets go, so the operating point
+* is well conditioned and nothing leaks during the lines
+bpreset pix preset i = (time < 1e-7 ? 1e-6 : 0) * (v(pix) - v(preset))
 vpreset preset 0 {vref - q / cpd}
 .ends panel_pixel
 
