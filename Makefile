@@ -33,7 +33,7 @@ build/rtl/range_ends.vvp: $(RTL) tests/rtl/range_ends_tb.sv
 	iverilog -g2012 -o $@ $^
 
 conversion: netlist rtl
-	signoff sim signoff/bulroic.toml conversion --corner tt
+	signoff sim signoff/bulroic.toml conversion --corner tt --samples 0
 
 test: netlist rtl pytest rtl-test signoff
 

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below
-was worked by hand through the plan, and the plan was changed to fix it. The last column names the
-test or run that covers the finding and its state in this tree.
+The plan was reviewed before design work by reviewers who had no part in it, and a second reading
+of the plan added one case (DR8). Each finding below was worked by hand through the plan, and the
+plan was changed to fix it. The last column names the test or run that covers the finding and its
+state in this tree. Figures are those of the last CI run, from the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +21,9 @@ test or run that covers the finding and its state in this tree.
      - serious
      - A noiseless 1 GH inductor, in the bench only, bridges each open feedback switch. The cds
        cell has a SUM port for it. .ac and .noise start at 100 Hz and the loop gain is read at 1 kHz.
-     - The loop and noise benches print OUT, IN and SUM at the operating point. The project rows
-       op_reset, op_integrate, op_cds and op_noise fail when OUT is more than 50 mV from its
-       reference level.
+     - Closed. The loop and noise benches print OUT, IN and SUM at the operating point, and the
+       project rows op_reset, op_integrate, op_cds, op_noise and op_noise_cds fail when an output
+       is more than 50 mV from its reference level. All are met at every corner.
    * - DR2
      - 0.8 pC at CF = 0.5 pF and x1 trips past count 1023. A trip at 1022 or 1023 is captured after
        the counter wraps, and a charge of the wrong sign reads like saturation.
@@ -30,30 +31,36 @@ test or run that covers the finding and its state in this tree.
      - The coded range ends near 0.77 pC at CF = 0.5 pF and x1. No trip by the 1024th strobe gives
        1023 with OVR, a trip at the first strobe gives 0 with UNR, the synchroniser latency is
        removed and the count stops at 1023.
-     - The Icarus range-end test of the control logic (trips at strobes 1, 2, 103, 1022, 1023 and
-       1024, already tripped, never tripped), run by ``make test``. The transistor runs of a 0.78 pC
-       and a -30 fC line are not made yet and stand in signoff/pending.
+     - The Icarus range-end test of the control logic, run by ``make test``: trips at strobes 1,
+       2, 103, 1022, 1023 and 1024, already tripped and never tripped, and lines that start with
+       COMP still high from the line before, with the comparator answering 3 or 18 ns after each
+       strobe. On transistors, the range bench converts a 0.78 pC line and a -30 fC line at tt
+       (rows range_over_code, range_over_flag, range_under_code, range_under_flag and
+       range_stray_flags).
    * - DR3
      - Noise at ss, 85 C with bcs passives. With 7 nV/rtHz at 27 C the sum is about 2750 e-.
      - serious
      - Ctot counts the canceller array and the OTA input. The integrator OTA is sized for
        6.5 nV/rtHz or less at ss and 85 C.
-     - Open. The noise bench at tt and ss_hot prints the figure. The crossing run at ss, 85 C with
-       bcs passives belongs to the corners work and is not made yet.
+     - Open until the crossing runs. The noise bench prints the OTA's white noise, and the project
+       row ota_noise holds it to 6.5 nV/rtHz at ss_hot. The crossing at ss, 85 C with bcs passives
+       belongs to the corners work.
    * - DR4
      - Gate-off edge at ss_hot, dark line, x8. A fast canceller edge drives OUT about 0.8 V down and
        clips it, and S2 leaves too little settling.
      - serious
-     - The canceller drive slews over about 1 us. S2 is 1100 to 1450 counts and the conversion
-       starts at 1450.
-     - Open. The feedthrough bench prints the lowest and highest OUT around both gate edges. The
-       row that holds OUT inside its swing and the x8 dark line at ss_hot belong to the corners work.
+     - The canceller drive slews over about 1 us. S2 is 350 counts and the conversion starts 350
+       counts after the gate falls.
+     - Partly closed. The feedthrough bench prints the lowest and highest OUT around both gate
+       edges (out_min_v, out_max_v), and the project row dark_x8_swing holds the held CDS output of
+       a dark line at x8 inside its swing at every corner. The row that holds OUT inside its swing
+       belongs to the corners work.
    * - DR5
      - CI time with about 40 whole-chain lines is about twice the 30-minute aim.
      - serious
      - Whole-chain runs stop once VALID is asserted, only STROBE crosses into the analog, gain drift
        uses block benches and planted faults aim at block benches.
-     - The conversion bench stops a few nanoseconds after the second VALID. CI prints its wall time,
+     - The conversion and range benches stop 10 ns after the last VALID. CI prints its wall time,
        and the README records it with the longest bench.
    * - DR6
      - The conversion error budget adds to 5.4 %, and 60 to 80 fF on the ramp node raises the code
@@ -61,14 +68,26 @@ test or run that covers the finding and its state in this tree.
      - minor
      - Cramp is sized net of the ramp-node load, the parasitics across CF are budgeted, and the
        Iramp mirror allowance is 1.5 %.
-     - Open. The conversion rows, and the ramp INL bench, which prints its slope against
-       IBIAS/(32 Cramp). Closed with the corners work.
+     - The ramp INL bench prints its slope against IBIAS/(32 Cramp) and the mirror error. The
+       conversion rows cover the sum. The rows at the slow and fast corners belong to the corners
+       work.
    * - DR7
      - A latch that resets every half count leaves COMP valid for a few nanoseconds only, and the
        synchroniser can sample its reset level.
      - minor
      - The comparator holds each decision in an SR latch for a whole count.
-     - The conversion bench (a captured trip in both lines) and the comparator's block bench.
+     - The conversion bench (a captured trip in both lines) and the comparator's block bench,
+       whose project row comparator_delay holds the strobe-to-COMP delay under one count at
+       every corner, because the logic reads COMP one count after each strobe.
+   * - DR8
+     - A full-scale line followed by 0.08 pC at the slow corner. OUT and the LPF start the second
+       line near 2.3 V, the integrator's output resistance with the line attached adds to the LPF
+       resistor after reset, and about 7 codes are still decaying when the CDS samples.
+     - serious
+     - The reset phase is 300 counts instead of 100, and the later phases moved by 200 counts.
+       After 6 us of reset and 4 us of S1 the residue is well under 1 LSB at the slow corner.
+     - The range bench converts 0.08 pC directly after a 0.78 pC line (row bright_line, at tt).
+       The same line at the slow corners belongs to the corners work.
 
 Two watch items showed no fault but need a run: the reset-loop phase margin at ff_cold on the
 extracted layout, and ls_up from 1.08 V into 3.6 V at ss and ff. Both belong to the crossing runs,

@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while the channel was designed, with its cause and the fix that
+closed it.
+
+Whole-chain transient too slow
+------------------------------
+
+The first whole-chain conversion deck ran ``tran 2n`` and had not finished one line after
+14 minutes at tt. ngspice bounds its largest step by the print step, so the 2 ns step held the
+solver at about 500 points per microsecond even while nothing moved. The decks now use a 20 ns
+print step. The count clock still sets a point at each of its edges, which bounds the step near
+10 ns.
+
+Pixel preset lost at the operating point
+----------------------------------------
+
+The panel model held each pixel at its preset through a 1 POhm resistor. That conductance is
+below the solver's pivot threshold, so in the whole-chain deck, whose logic starts unknown, the
+operating point fell back to gmin stepping and left the pixels near 0 V instead of their preset.
+The preset is now a conductance of 1 uS that acts only during the first 100 ns, before any line
+starts, so the operating point is well conditioned and no charge leaks during a line.
+
+Whole-chain operating point with every switch open
+--------------------------------------------------
+
+d_cosim in ngspice 45 gives the logic's outputs only from the first time step, so at the
+operating point every switch driven by the logic was open. The integrator input, the CDS summing
+node and the CDS input plate had no DC path, and the operating point failed after gmin and source
+stepping. The harness now sets these three nodes to their reset levels with ``.ic``, which holds
+them only while the operating point is found. The logic closes the reset switches on its first
+clock edge.
+
+Co-simulation time reversal
+---------------------------
+
+The first whole-chain run that got through both lines converted correctly (net code 100 at tt)
+but its log held nine "time reversal in Icarus Shim VPI" errors during the second conversion,
+which void the run. ngspice had rejected a step after the logic had been advanced by up to
+0.35 ns past the new analog time. The logic's time precision was 1 ps, so any step back counted.
+The RTL now runs with a time precision of 1 ns, which is far finer than the 20 ns count and holds
+the steps back within one tick, and the same deck ran with no such error and the same codes.
+
+CDS phase margin at fast and hot
+--------------------------------
+
+With S1 closed at x8 the CDS loop had 60.4 degrees at ff MOS, 85 C and 3.0 V with bcs passives.
+The nulling resistor put its zero on the second pole and gave too little lead. The resistor was
+lengthened from 8 to 12 um (about 6.4 kOhm), which gives 70 degrees there and 75 degrees or more
+at the four corners.
+
+Block benches that wrote to an ngspice variable
+-----------------------------------------------
+
+The CDS loop and ramp INL benches wrote their data under ``$SIGNOFF_DIR`` inside the control
+section, where it is no ngspice variable, so neither ran. They now write into the run folder,
+which is the deck's working directory.
+
+Comparator clear drew a crowbar current
+---------------------------------------
+
+The comparator's idle clear is timed by a slowly charged node, which fed the reset gate of the
+SR latch directly. Its slow edge held both devices of that gate on and drew up to 60 uA for about
+80 ns at tt. The node now passes through a squaring stage before it reaches the latch, which
+keeps the crowbar under 1 uA.
+
+Comparator clear released too slowly
+------------------------------------
+
+The first squaring stage pulled up through about 0.3 uA, so after an idle period the clear stayed
+asserted for tens of nanoseconds past the first strobe. A high decision in the first counts was
+then wiped at the precharge, which one mismatch sample showed as a lost decision. The stage now
+pulls up through a PMOS gated by the timing node and pulls down through about 0.75 uA taken from
+IB, and the comparator bench has a slice whose decision is high from the first strobe.
+
+Bias mirror mismatch
+--------------------
+
+With 4 um by 8 um NMOS and 8 um by 4 um PMOS units, 8 mismatch samples gave a sigma of 0.73 % on
+the ramp's bias current, so three sigma exceeded the 1.5 % allowance of the Iramp mirror. Longer
+units in strong inversion (4 um by 20 um and 8 um by 12 um) give 0.29 %.
