@@ -6,7 +6,9 @@
 .include $ROOT/build/line_timing.spice
 
 .param vref_int=0.70 vref_cds=2.20 vramp0=2.25 vpos=1.70 vcal=0.50
-.param t_first=0.5u t_gap=1u t_period={t_line_end + t_gap}
+* the first line starts once the logic has reset and the analog has settled from the
+* operating point, because a rejected step while d_cosim is busy voids the run
+.param t_first=2u t_gap=1u t_period={t_line_end + t_gap}
 .param q0=0 q1=0 q2=0 q3=0
 .param gain1=0 gain0=0 cdsg1=0 cdsg0=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0

@@ -80,3 +80,13 @@ Bias mirror mismatch
 With 4 um by 8 um NMOS and 8 um by 4 um PMOS units, 8 mismatch samples gave a sigma of 0.73 % on
 the ramp's bias current, so three sigma exceeded the 1.5 % allowance of the Iramp mirror. Longer
 units in strong inversion (4 um by 20 um and 8 um by 12 um) give 0.29 %.
+
+Time reversal at the first line of a mismatch sample
+----------------------------------------------------
+
+In the first full CI run, mismatch sample 1 of the conversion was voided by a 2.6 ns time
+reversal at 0.51 us, just after the first START. Its operating point had converged only through
+ngspice's transient fallback, so the circuit was still settling when the line began and a step
+was rejected after d_cosim had advanced. The first line now starts at 2 us, after the logic's
+reset and the analog settling, and the same sample then ran clean (net codes 99 to 103 over two
+samples with ``signoff sim signoff/bulroic.toml conversion --corner tt --samples 2``).

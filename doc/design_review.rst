@@ -86,8 +86,11 @@ state in this tree. Figures are those of the last CI run, from the schematics.
      - serious
      - The reset phase is 300 counts instead of 100, and the later phases moved by 200 counts.
        After 6 us of reset and 4 us of S1 the residue is well under 1 LSB at the slow corner.
-     - The range bench converts 0.08 pC directly after a 0.78 pC line (row bright_line, at tt).
-       The same line at the slow corners belongs to the corners work.
+     - The range bench converts 0.08 pC directly after a 0.78 pC line (row bright_line, at tt,
+       met with a net code of 102). A run of the same bench at ss_cold outside CI (``signoff sim
+       signoff/bulroic.toml range --corner ss_cold --samples 0``) did not finish within its
+       60-minute limit, so the case is not yet shown at the slow corners. It belongs to the
+       corners work.
 
 Two watch items showed no fault but need a run: the reset-loop phase margin at ff_cold on the
 extracted layout, and ls_up from 1.08 V into 3.6 V at ss and ff. Both belong to the crossing runs,
