@@ -2,13 +2,15 @@ Design failures
 ===============
 
 Each entry is a failure met while the channel was designed, with its cause and the fix that
-closed it.
+closed it. Every figure comes from a schematic simulation, and each entry names the bench and
+corner that gave it. A trial configuration is one that included the project's limits and added
+a bench or a crossing for that run only.
 
 Whole-chain transient too slow
 ------------------------------
 
 The first whole-chain conversion deck ran ``tran 2n`` and had not finished one line after
-14 minutes at tt. ngspice bounds its largest step by the print step, so the 2 ns step held the
+14 minutes at tt (``signoff sim`` of the conversion bench in a trial configuration). ngspice bounds its largest step by the print step, so the 2 ns step held the
 solver at about 500 points per microsecond even while nothing moved. The decks now use a 20 ns
 print step. The count clock still sets a point at each of its edges, which bounds the step near
 10 ns.
@@ -35,7 +37,8 @@ clock edge.
 Co-simulation time reversal
 ---------------------------
 
-The first whole-chain run that got through both lines converted correctly (net code 100 at tt)
+The first whole-chain run that got through both lines converted correctly (net code 100 at tt,
+``signoff sim`` of the conversion bench in a trial configuration)
 but its log held nine "time reversal in Icarus Shim VPI" errors during the second conversion,
 which void the run. ngspice had rejected a step after the logic had been advanced by up to
 0.35 ns past the new analog time. The logic's time precision was 1 ps, so any step back counted.
@@ -45,10 +48,11 @@ the steps back within one tick, and the same deck ran with no such error and the
 CDS phase margin at fast and hot
 --------------------------------
 
-With S1 closed at x8 the CDS loop had 60.4 degrees at ff MOS, 85 C and 3.0 V with bcs passives.
+With S1 closed at x8 the CDS loop had 60.4 degrees at ff MOS, 85 C and 3.0 V with bcs passives
+(loop_cds bench in a trial configuration, ``--corner ff_cold --at temp=85 --at vdd=3.0``).
 The nulling resistor put its zero on the second pole and gave too little lead. The resistor was
 lengthened from 8 to 12 um (about 6.4 kOhm), which gives 70 degrees there and 75 degrees or more
-at the four corners.
+at the four corners (``signoff sim signoff/bulroic.toml loop_cds`` at each corner).
 
 Block benches that wrote to an ngspice variable
 -----------------------------------------------
@@ -62,7 +66,7 @@ Comparator clear drew a crowbar current
 
 The comparator's idle clear is timed by a slowly charged node, which fed the reset gate of the
 SR latch directly. Its slow edge held both devices of that gate on and drew up to 60 uA for about
-80 ns at tt. The node now passes through a squaring stage before it reaches the latch, which
+80 ns at tt (comparator bench at tt). The node now passes through a squaring stage before it reaches the latch, which
 keeps the crowbar under 1 uA.
 
 Comparator clear released too slowly
@@ -77,8 +81,8 @@ IB, and the comparator bench has a slice whose decision is high from the first s
 Bias mirror mismatch
 --------------------
 
-With 4 um by 8 um NMOS and 8 um by 4 um PMOS units, 8 mismatch samples gave a sigma of 0.73 % on
-the ramp's bias current, so three sigma exceeded the 1.5 % allowance of the Iramp mirror. Longer
+With 4 um by 8 um NMOS and 8 um by 4 um PMOS units, 8 mismatch samples at tt gave a sigma of 0.73 %
+on the ramp's bias current (bias bench in a trial configuration, ``--samples 8``), so three sigma exceeded the 1.5 % allowance of the Iramp mirror. Longer
 units in strong inversion (4 um by 20 um and 8 um by 12 um) give 0.29 %.
 
 Time reversal at the first line of a mismatch sample
