@@ -3,6 +3,7 @@ bulroic integrator loop gain during reset, line attached
 .include $ROOT/benches/models/panel.spice
 
 .param vref_int=0.7 vpos=1.7 vcal=0.5
+.csparam vref_level={vref_int} supply={vdd}
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddl}
@@ -65,4 +66,31 @@ ac dec 50 100 1g
 let iv = v(fb)
 let ii = i(vprobe)
 wrdata reset.loop ac1.vv ac1.vi iv ii
+
+* output swing: the probe's dc shifts OUT while IN stays at VREF, and the loop
+* gain at 10 Hz is the OTA's own gain there
+let points = floor((supply - 0.2) / 0.1) + 2
+set points = "$&points"
+set step = 0
+repeat $points
+  let shift = vref_level - 0.2 - 0.1 * $step
+  alter vprobe dc = $&shift
+  op
+  let out_level = v(out)
+  set out_level = "$&out_level"
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac lin 1 10 10
+  set voltage = $curplot
+  let vv = v(fb)
+  let vi = i(vprobe)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac lin 1 10 10
+  let gain = -1 / (1 - 1 / (2 * ({$voltage}.vi * v(fb) - {$voltage}.vv * i(vprobe)) + {$voltage}.vv + i(vprobe)))
+  let gain_db = db(gain)
+  echo "swing $out_level $&gain_db" >> reset.swing
+  let next = $step + 1
+  set step = "$&next"
+end
 .endc

@@ -19,6 +19,12 @@ import numpy as np
 
 GAIN_FREQUENCY = 1e3
 
+# the output swing ends where the OTA's gain falls this far below its peak
+SWING_DROP_DB = 20.0
+
+# benches that also sweep OUT for the swing
+SWING_FILES = {"loop_reset": "reset.swing"}
+
 
 class LoopError(Exception):
     pass
@@ -110,6 +116,51 @@ def summarise(folder):
     }
 
 
+def read_swing(path):
+    """OUT levels and the gain in dB at each, from the "swing OUT GAIN_DB" rows of a bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] != "swing" or len(words) != 3:
+                raise ValueError
+            rows.append((float(words[1]), float(words[2])))
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a swing row") from None
+    if len(rows) < 3:
+        raise LoopError(f"{path} holds {len(rows)} swing rows, too few for a swing")
+    data = np.array(sorted(rows))
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path} holds values that are not finite")
+    return data[:, 0], data[:, 1]
+
+
+def swing(level, gain_db, drop_db=SWING_DROP_DB):
+    """Lowest and highest OUT where the gain stays within drop_db of its peak, interpolated."""
+    floor = gain_db.max() - drop_db
+    peak = int(np.argmax(gain_db))
+    inside = gain_db >= floor
+    low = peak
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = peak
+    while high < len(level) - 1 and inside[high + 1]:
+        high += 1
+    if low == 0 or high == len(level) - 1:
+        raise LoopError("the gain does not fall at both ends of the sweep, so the swing is not bounded")
+
+    def edge(outside, inner):
+        share = (floor - gain_db[outside]) / (gain_db[inner] - gain_db[outside])
+        return float(level[outside] + share * (level[inner] - level[outside]))
+
+    return edge(low - 1, low), edge(high + 1, high), float(gain_db[peak])
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m meas.loop BENCH", file=sys.stderr)
@@ -120,6 +171,9 @@ def main(argv):
         return 1
     try:
         cases, figures = summarise(folder)
+        if argv[0] in SWING_FILES:
+            low, high, peak = swing(*read_swing(Path(folder) / SWING_FILES[argv[0]]))
+            figures.update(swing_low_v=low, swing_high_v=high, ota_gain_db=peak)
     except LoopError as error:
         print(f"meas.loop {argv[0]}: {error}", file=sys.stderr)
         return 1

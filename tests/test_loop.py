@@ -118,9 +118,9 @@ def test_main_fails_on_missing_and_empty(tmp_path, monkeypatch, capsys):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     frequency = sweep()
-    write_loop(tmp_path / "reset.loop", frequency, probe_vectors(two_pole(frequency)))
+    write_loop(tmp_path / "integrate.loop", frequency, probe_vectors(two_pole(frequency)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert loop.main(["loop_reset"]) == 0
+    assert loop.main(["loop_integrate"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["pm_deg"]) == pytest.approx(exact_margin()[1], abs=0.3)
     assert float(printed["ugf_mhz"]) == pytest.approx(exact_margin()[0] / 1e6, rel=0.01)
@@ -165,3 +165,50 @@ def test_probe_in_ngspice_matches_the_two_pole_loop(tmp_path):
     assert found["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert found["ugf_hz"] == pytest.approx(ugf, rel=0.02)
     assert found["gain_db"] == pytest.approx(20 * math.log10(abs(two_pole(1e3))), abs=0.1)
+
+
+def write_swing(path, levels, gains):
+    path.write_text("".join(f"swing {level:g} {gain:g}\n" for level, gain in zip(levels, gains)))
+
+
+def tent(levels, low_edge, high_edge, peak=100.0, slope=200.0):
+    """A gain of peak dB that falls slope dB/V outside the band, reaching peak - 20 dB exactly at the edges."""
+    inside = peak - 20.0 + slope * np.minimum(levels - low_edge, high_edge - levels)
+    return np.minimum(inside, peak)
+
+
+@pytest.mark.parametrize("low_edge, high_edge", [(0.55, 2.65), (0.85, 2.05)])
+def test_swing_edges(low_edge, high_edge):
+    levels = np.arange(0.2, 3.05, 0.1)
+    low, high, peak = loop.swing(levels, tent(levels, low_edge, high_edge))
+    assert low == pytest.approx(low_edge, abs=1e-6)
+    assert high == pytest.approx(high_edge, abs=1e-6)
+    assert peak == pytest.approx(100.0)
+
+
+def test_swing_unbounded_fails():
+    levels = np.arange(0.2, 3.05, 0.1)
+    with pytest.raises(loop.LoopError, match="both ends"):
+        loop.swing(levels, tent(levels, 0.1, 2.65))
+
+
+@pytest.mark.parametrize("text", ["", "swing 1 2\n", "swing 0.2 20\nswing 0.3 x\nswing 0.4 50\n", "gain 1 2\n" * 4,
+                                  "swing 0.2 nan\nswing 0.3 40\nswing 0.4 50\n"])
+def test_garbled_swing_fails(tmp_path, text):
+    (tmp_path / "reset.swing").write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.read_swing(tmp_path / "reset.swing")
+
+
+def test_main_prints_swing_and_needs_it(tmp_path, monkeypatch, capsys):
+    frequency = sweep()
+    write_loop(tmp_path / "reset.loop", frequency, probe_vectors(two_pole(frequency)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loop.main(["loop_reset"]) == 1
+    levels = np.arange(0.2, 3.05, 0.1)
+    write_swing(tmp_path / "reset.swing", levels[::-1], tent(levels, 0.55, 2.65)[::-1])
+    capsys.readouterr()
+    assert loop.main(["loop_reset"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["swing_low_v"]) == pytest.approx(0.55, abs=1e-3)
+    assert float(printed["swing_high_v"]) == pytest.approx(2.65, abs=1e-3)
