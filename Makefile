@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL      := rtl/bulroic_ctrl.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl timing conversion test pytest rtl-test signoff
+.PHONY: all netlist rtl timing conversion test pytest rtl-test signoff layout crossings
 
 all: netlist rtl conversion
 
@@ -46,3 +46,16 @@ rtl-test: build/rtl/range_ends.vvp
 
 signoff: netlist rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the crossings are recorded in doc/crossings.rst and gate nothing, since CI runs signoff/*.toml only
+crossings: netlist rtl
+	signoff run crossings/crossings.toml -v $(if $(CORES),-j $(CORES))
+
+layout: build/gds/integrator.gds doc/integrator_layout.png
+
+build/gds/integrator.gds: layout/integrator.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+doc/integrator_layout.png: build/gds/integrator.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@

@@ -94,3 +94,13 @@ ngspice's transient fallback, so the circuit was still settling when the line be
 was rejected after d_cosim had advanced. The first line now starts at 2 us, after the logic's
 reset and the analog settling, and the same sample then ran clean (net codes 99 to 103 over two
 samples with ``signoff sim signoff/bulroic.toml conversion --corner tt --samples 2``).
+
+Integrator layout, first DRC run
+--------------------------------
+
+The first drawn integrator had six violations in the kit's deck. Four were NBL.b notches between
+two NWell taps placed side by side, because the tap spacing rule added a tap ahead of a device wider
+than the spacing even at the start of a row, where one already stood. The other two were M4.d,
+on Metal4 spines of nets that reach a single track, whose 0.4 um length left them under the
+0.144 um2 minimum area. A row now starts with one tap only, and every spine extends 0.3 um past
+its end tracks.
