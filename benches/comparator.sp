@@ -50,7 +50,8 @@ xs8 avdd8 avdd dvdd strobe reset inp8 inn8 clk8 outl8 slice vin=1.4 offset=6.54m
 xs9 avdd9 avdd dvdd strobe reset inp9 inn9 clk9 outl9 slice vin=1.4 offset=-10m
 
 * The run starts from zero rather than an operating point, which fails for nine latches under
-* some mismatch draws. The first 200 ns settle every block before the first strobe.
+* some mismatch draws. The first 200 ns settle every block before the first strobe, and the
+* strobe edges are counted from 150 ns, past the shifter's start-up pulse.
 .control
 save avdd dvdd inp1 inn1 clk1 outl1 inp2 inn2 clk2 outl2 inp3 inn3 clk3 outl3
 + inp4 inn4 clk4 outl4 inp5 inn5 clk5 outl5 inp6 inn6 clk6 outl6 inp7 inn7 clk7 outl7
@@ -91,7 +92,7 @@ while n <= 9
   let closest = 1e3
   let k = 1
   while k <= 19
-    meas tran tk when v(clk$&n)=$&half rise=$&k
+    meas tran tk when v(clk$&n)=$&half rise=$&k td=150n
     meas tran vn find v(inn$&n) at=$&tk
     meas tran vp find v(inp$&n) at=$&tk
     let ek = (vn - vp) * 1e3

@@ -104,3 +104,15 @@ than the spacing even at the start of a row, where one already stood. The other 
 on Metal4 spines of nets that reach a single track, whose 0.4 um length left them under the
 0.144 um2 minimum area. A row now starts with one tap only, and every spine extends 0.3 um past
 its end tracks.
+
+Comparator bench counting a start-up pulse as a strobe
+------------------------------------------------------
+
+At the crossing x_ff_hot_low the comparator bench reported nine lost decisions, one in every
+slice (``make crossings``). The circuit lost none. The bench starts from zero with the supplies
+at full value, the shifter's CLK output pulses to 2.26 V in the first 0.3 ns, and the strobe
+measure counted that pulse as the first strobe, so at every corner the bench examined a start-up
+edge and 18 strobes instead of 19. At x_ff_hot_low OUTL also rises to DVDD at power-up and falls
+back by 19 ns, which the hold check read as a lost decision. The strobe edges are now counted
+from 150 ns, and the rerun at x_ff_hot_low (``signoff sim crossings/crossings.toml comparator
+--corner x_ff_hot_low --samples 0``) gave no lost or wrong decision and a delay of 1.69 ns.
