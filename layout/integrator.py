@@ -12,7 +12,7 @@ VIAS = [((19, 0), 0.19), ((29, 0), 0.19), ((49, 0), 0.19), ((66, 0), 0.19), ((12
 M1, M2, M3, M4, M5, TM1, TM2 = range(7)
 
 STUB, TRACK, SPINE = 0.24, 0.24, 0.3
-TRACK_PITCH, SPINE_PITCH = 0.5, 0.7
+TRACK_PITCH, SPINE_PITCH = 0.45, 0.55
 ROW_GAP, DEVICE_GAP = 3.0, 1.0
 
 layout = pya.Layout()
@@ -43,8 +43,8 @@ def pad_size(level, up, down):
 
 
 class Block:
-    def __init__(self):
-        self.shapes, self.insts, self.pins = [], [], []
+    def __init__(self, floor=M2):
+        self.shapes, self.insts, self.pins, self.floor = [], [], [], floor
 
     def box(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, pya.DBox(x1, y1, x2, y2)))
@@ -62,7 +62,7 @@ class Block:
                 self.square(VIAS[level][0], x, y, VIAS[level][1])
 
     def pin(self, net, x, y, level, up):
-        self.stack(x, y, min(level, M2), max(level, M2))
+        self.stack(x, y, min(level, self.floor), max(level, self.floor))
         self.pins.append((net, x, y, up))
 
     def bbox(self):
@@ -140,7 +140,7 @@ def top_plate_pin(block, net, x, y, side):
 
 
 def capacitor(top_net, bottom_net, side):
-    block = Block()
+    block = Block(M4)
     mim(block, 0, 0, side)
     top_plate_pin(block, top_net, 0, 0, side)
     block.pin(bottom_net, side - 1.0, -0.3, M5, False)
@@ -148,7 +148,7 @@ def capacitor(top_net, bottom_net, side):
 
 
 def unit_array(grid, side, pitch, offsets, in_column):
-    block = Block()
+    block = Block(M4)
     columns, rows = len(grid[0]), len(grid)
     centre = side / 2
 
@@ -270,84 +270,123 @@ mn1, mn2 = ("mos", 7, 8, 3, "F1", "IB", "VSS"), ("mos", 7, 8, 3, "F2", "IB", "VS
 canceller = unit_array(canceller_grid(), 3.22, 5.0, [0, -0.3, 0.5, 2.7, 3.5, 0], 4)
 feedback = unit_array(feedback_grid(), 18.2, 20.0, [0, 2.0, 4.0, 0], 2)
 
-rows = [
-    resistor_chain(123, 3),
-    row_of([flipped(capacitor("DRV", "VSS", 36.5)), flipped(capacitor("OUT", "VSS", 40)),
-            flipped(capacitor("IN", "DRV", 7.38)), flipped(canceller)]),
-    row_of([mos_row(with_taps(switch_n), N, "VSS"), mos_row(with_taps(switch_p), P, "AVDD")]),
-    flipped(feedback),
-    mos_row(with_taps([m1, m2, m2, m1, m1, m2, m2, m1, mk1, mk2]), P, "TAIL"),
-    mos_row(with_taps([m2, m1, m1, m2, m2, m1, m1, m2, mk2, mk1]), P, "TAIL"),
-    mos_row(with_taps([mpt, mpt, mp3, mp4, mp4, mp3]), P, "AVDD"),
-    mos_row(with_taps([mpt, mpt, ("mos", 7, 4, 1, "PB", "PB", "AVDD"), ("mos", 3.5, 4, 1, "CN", "PB", "AVDD"),
-                       ("mos", 2, 2, 1, "CP", "CP", "AVDD"), ("mos", 20, 1, 2, "X", "CP", "P3"),
-                       ("mos", 20, 1, 2, "OUT", "CP", "P4")]), P, "AVDD"),
-    mos_row(with_taps([("mos", 7, 8, 2, "IB", "IB", "VSS"), ("mos", 7, 8, 1, "PB", "IB", "VSS"),
-                       ("mos", 1, 6, 1, "CN", "CN", "VSS"), ("mos", 3.5, 8, 1, "CP", "IB", "VSS"),
-                       ("mos", 20, 2, 2, "OUT", "CN", "F1"), ("mos", 20, 2, 2, "X", "CN", "F2")]), N, "VSS"),
-    mos_row(with_taps([mn1, mn2, mn2, mn1]), N, "VSS"),
-    mos_row(with_taps([mn2, mn1, mn1, mn2]), N, "VSS"),
-    mos_row(with_taps([mn1, mn2, mn2, mn1]), N, "VSS"),
-]
+cs, cc, cb = (flipped(capacitor("DRV", "VSS", 36.5)), flipped(capacitor("OUT", "VSS", 40)),
+              flipped(capacitor("IN", "DRV", 7.38)))
+pair_a = mos_row(with_taps([m1, m2, m2, m1, m1, m2, m2, m1, mk1, mk2]), P, "TAIL")
+pair_b = mos_row(with_taps([m2, m1, m1, m2, m2, m1, m1, m2, mk2, mk1]), P, "TAIL")
+sinks = [mos_row(with_taps(order), N, "VSS")
+         for order in ([mn1, mn2, mn2, mn1], [mn2, mn1, mn1, mn2], [mn1, mn2, mn2, mn1])]
+bias_n = mos_row(with_taps([("mos", 7, 8, 2, "IB", "IB", "VSS"), ("mos", 7, 8, 1, "PB", "IB", "VSS"),
+                            ("mos", 1, 6, 1, "CN", "CN", "VSS"), ("mos", 3.5, 8, 1, "CP", "IB", "VSS"),
+                            ("mos", 20, 2, 2, "OUT", "CN", "F1"), ("mos", 20, 2, 2, "X", "CN", "F2")]), N, "VSS")
+bias_p = mos_row(with_taps([mpt, mpt, ("mos", 7, 4, 1, "PB", "PB", "AVDD"), ("mos", 3.5, 4, 1, "CN", "PB", "AVDD"),
+                            ("mos", 2, 2, 1, "CP", "CP", "AVDD"), ("mos", 20, 1, 2, "X", "CP", "P3"),
+                            ("mos", 20, 1, 2, "OUT", "CP", "P4")]), P, "AVDD")
+mirror = mos_row(with_taps([mpt, mpt, mp3, mp4, mp4, mp3]), P, "AVDD")
+switches = row_of([mos_row(with_taps(switch_n[::-1]), N, "VSS"), mos_row(with_taps(switch_p[::-1]), P, "AVDD")])
 
-# stack rows with a routing channel under each
+# two columns, rows listed from the bottom, with the spines between them. the capacitors have their own
+# channels on metal4 and metal5, so they are stacked over the transistors.
 
-chip, channels, y = Block(), [], 0.0
-for index in range(len(rows) + 1):
-    below = sorted({p[0] for p in rows[index - 1].pins if p[3]}) if index else []
-    above = sorted({p[0] for p in rows[index].pins if not p[3]}) if index < len(rows) else []
-    nets = [(net, True) for net in below] + [(net, False) for net in above]
-    tracks = {key: y + 0.6 + k * TRACK_PITCH for k, key in enumerate(nets)}
-    channels.append(tracks)
-    y += max(ROW_GAP, 1.2 + TRACK_PITCH * max(len(nets) - 1, 0))
-    if index < len(rows):
-        box = rows[index].bbox()
-        chip.add(rows[index], -box.left, y - box.bottom)
-        rows[index].placed = len(chip.pins) - len(rows[index].pins), len(chip.pins)
-        y += box.height()
+LEFT = [switches, bias_n] + sinks + [mirror]
+RIGHT = [resistor_chain(123, 3), bias_p, pair_b, pair_a]
+LEFT_CAPS = [flipped(feedback)]
+RIGHT_CAPS = [row_of([cs, cc]), row_of([cb, flipped(canceller)])]
 
-# metal2 stubs into metal3 tracks
 
-reach = {}
-for index, row in enumerate(rows):
-    for net, x, pin_y, up in chip.pins[row.placed[0]:row.placed[1]]:
+def edge_first(nets):
+    # in takes the track nearest its own pins, then a free track, then vss
+    if "IN" in nets:
+        nets = nets | {""}
+    return sorted(nets, key=lambda net: ({"IN": 0, "": 1, "VSS": 2}.get(net, 3), net))
+
+
+def column(rows, side, level):
+    part, channels, pins, y = Block(), [], [], 0.0
+    for index in range(len(rows) + 1):
+        below = edge_first({p[0] for p in rows[index - 1].pins if p[3]}) if index else []
+        above = edge_first({p[0] for p in rows[index].pins if not p[3]})[::-1] if index < len(rows) else []
+        nets = [(net, True) for net in below] + [(net, False) for net in above]
+        channels.append({key: y + 0.6 + k * TRACK_PITCH for k, key in enumerate(nets)})
+        y += max(ROW_GAP, 1.2 + TRACK_PITCH * max(len(nets) - 1, 0))
+        if index < len(rows):
+            box = rows[index].bbox()
+            start = len(part.pins)
+            part.add(rows[index], -box.right if side < 0 else -box.left, y - box.bottom)
+            pins += [(pin, index) for pin in part.pins[start:]]
+            y += box.height()
+
+    # stubs into tracks one level up
+    reach = {}
+    for (net, x, pin_y, up), index in pins:
         track_y = channels[index + 1 if up else index][(net, up)]
-        chip.box(METALS[M2], x - STUB / 2, min(pin_y, track_y) - 0.15, x + STUB / 2, max(pin_y, track_y) + 0.15)
-        chip.square(VIAS[M2][0], x, track_y, 0.19)
-        key = (net, track_y)
-        reach[key] = max(reach.get(key, x), x)
+        part.box(METALS[level], x - STUB / 2, min(pin_y, track_y) - 0.15, x + STUB / 2, max(pin_y, track_y) + 0.15)
+        part.square(VIAS[level][0], x, track_y, 0.19)
+        reach[net, track_y, level + 1] = max(reach.get((net, track_y, level + 1), side * x), side * x)
+    return part, reach
 
-# metal4 spines, packed into columns by their spans
 
-spans = {}
-for net, track_y in reach:
+left, left_reach = column(LEFT, -1, M2)
+right, right_reach = column(RIGHT, 1, M2)
+left_caps, reach = column(LEFT_CAPS, -1, M4)
+left_reach.update(reach)
+right_caps, reach = column(RIGHT_CAPS, 1, M4)
+right_reach.update(reach)
+
+# one metal4 spine a net. a net whose track comes from the left at the height of another net's track
+# from the right must take the spine further left, or the two tracks would overlap.
+spans, after = {}, {net: set() for net, _, _ in list(left_reach) + list(right_reach)}
+for net, track_y, _ in list(left_reach) + list(right_reach):
     low, high = spans.get(net, (track_y, track_y))
     spans[net] = min(low, track_y), max(high, track_y)
+for net, track_y, level in left_reach:
+    for other, other_y, other_level in right_reach:
+        if other != net and other_level == level and abs(other_y - track_y) < TRACK_PITCH + 0.01:
+            after[other].add(net)
+left_nets = {key[0] for key in left_reach}
+right_nets = {key[0] for key in right_reach}
+
+
+def rank(net):
+    # vss and then in take the last spines, each alone, and the place after in stays free
+    return {"VSS": 3, "IN": 4}.get(net, (net in right_nets) + (net not in left_nets)), spans[net][0]
+
+
 columns, column_of = [], {}
-# in takes the outermost spine with vss beside it as a shield
-outer = ["VSS", "IN"]
-for net in sorted(spans, key=lambda n: (outer.index(n) if n in outer else -1, spans[n][0])):
-    for k, end in enumerate(columns):
-        if end < spans[net][0] - 1.0 and net not in outer:
-            columns[k] = spans[net][1]
-            column_of[net] = k
-            break
-    else:
-        columns.append(spans[net][1])
-        column_of[net] = len(columns) - 1
+while len(column_of) < len(spans):
+    net = min((n for n in spans if n not in column_of and after[n] <= set(column_of)), key=rank)
+    low, high = spans[net]
+    k = max((column_of[other] + 1 for other in after[net]), default=0)
+    if net in ("VSS", "IN"):
+        k = len(columns)
+    while k < len(columns) and (columns[k] is None or any(low < end + 1.0 and high > start - 1.0
+                                                          for start, end in columns[k])):
+        k += 1
+    if k == len(columns):
+        columns.append(None if net in ("VSS", "IN") else [])
+    if net == "IN":
+        columns.append(None)
+    if columns[k] is not None:
+        columns[k].append(spans[net])
+    column_of[net] = k
+offset = 3.0 + (len(columns) - 1) * SPINE_PITCH
+
+chip = Block()
+for part, dx in ((left, 0), (left_caps, 0), (right, offset), (right_caps, offset)):
+    chip.add(part, dx, 0)
+spine_x = {net: 1.5 + k * SPINE_PITCH for net, k in column_of.items()}
 for net, (low, high) in spans.items():
-    x = -1.5 - column_of[net] * SPINE_PITCH
-    chip.box(METALS[M4], x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
-    for (other, track_y), right in reach.items():
-        if other == net:
-            chip.box(METALS[M3], x - 0.15, track_y - TRACK / 2, right + 0.15, track_y + TRACK / 2)
-            chip.square(VIAS[M3][0], x, track_y, 0.19)
+    chip.box(METALS[M4], spine_x[net] - SPINE / 2, low - 0.3, spine_x[net] + SPINE / 2, high + 0.3)
+for reach, sign, dx in ((left_reach, -1, 0), (right_reach, 1, offset)):
+    for (net, track_y, level), far in reach.items():
+        x, end = spine_x[net], sign * far + dx
+        chip.box(METALS[level], min(x, end) - 0.15, track_y - TRACK / 2, max(x, end) + 0.15, track_y + TRACK / 2)
+        chip.square(VIAS[min(level, M4)][0], x, track_y, 0.19)
 
 PORTS = "AVDD VSS IN OUT FB VREF IB RST RSTB CFEN0 CFEN1 CFEN2 CAN CANB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VPOS VCAL".split()
 labels = layout.layer(50, 25)
 for net in PORTS:
-    x = -1.5 - column_of[net] * SPINE_PITCH
-    top.shapes(labels).insert(pya.DText(net, x, sum(spans[net]) / 2))
+    top.shapes(labels).insert(pya.DText(net, spine_x[net], sum(spans[net]) / 2))
 
 for layer, shape in chip.shapes:
     top.shapes(layout.layer(*layer)).insert(shape)
