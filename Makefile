@@ -3,10 +3,11 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL      := rtl/bulroic_ctrl.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist rtl timing conversion test pytest rtl-test signoff layout crossings
+.PHONY: all netlist rtl timing conversion test pytest rtl-test signoff layout plot crossings
 
-all: netlist rtl conversion
+all: netlist rtl layout conversion
 
 netlist: $(NETLISTS) timing
 
@@ -35,7 +36,7 @@ build/rtl/range_ends.vvp: $(RTL) tests/rtl/range_ends_tb.sv
 conversion: netlist rtl
 	signoff sim signoff/bulroic.toml conversion --corner tt --samples 0
 
-test: netlist rtl pytest rtl-test signoff
+test: netlist rtl layout pytest rtl-test signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -44,14 +45,17 @@ rtl-test: build/rtl/range_ends.vvp
 	vvp -n $< | tee build/rtl/range_ends.log
 	@grep -q ' 0 failed' build/rtl/range_ends.log
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the crossings are recorded in doc/crossings.rst and gate nothing, since CI runs signoff/*.toml only
 crossings: netlist rtl
 	signoff run crossings/crossings.toml -v $(if $(CORES),-j $(CORES))
 
-layout: build/gds/integrator.gds doc/integrator_layout.png
+layout: build/gds/integrator.gds
+
+# the committed plot of the layout
+plot: doc/integrator_layout.png
 
 build/gds/integrator.gds: layout/integrator.py
 	@mkdir -p $(@D)

@@ -653,30 +653,3 @@ C {lab_pin.sym} 2080 4500 0 0 {name=l384 lab=TRIM4}
 C {lab_pin.sym} 2120 4470 0 1 {name=l385 lab=AVDD}
 C {lab_pin.sym} 2120 4500 0 1 {name=l386 lab=AVDD}
 T {twice the nmos width} 2160 4540 0 0 0.2 0.2 {}
-T {wire loads} 0 4870 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4960 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 4930 0 1 {name=l387 lab=IN}
-C {lab_pin.sym} 0 4990 0 1 {name=l388 lab=VSS}
-T {IN routing} 60 5000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 4960 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 420 4930 0 1 {name=l389 lab=OUT}
-C {lab_pin.sym} 420 4990 0 1 {name=l390 lab=VSS}
-T {OUT routing} 480 5000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 4960 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 4930 0 1 {name=l391 lab=FB}
-C {lab_pin.sym} 840 4990 0 1 {name=l392 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 4960 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 4930 0 1 {name=l393 lab=F1}
-C {lab_pin.sym} 1260 4990 0 1 {name=l394 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 4960 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 4930 0 1 {name=l395 lab=F2}
-C {lab_pin.sym} 1680 4990 0 1 {name=l396 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 4960 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 4930 0 1 {name=l397 lab=X}
-C {lab_pin.sym} 2100 4990 0 1 {name=l398 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2520 4960 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2520 4930 0 1 {name=l399 lab=TAIL}
-C {lab_pin.sym} 2520 4990 0 1 {name=l400 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2940 4960 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2940 4930 0 1 {name=l401 lab=DRV}
-C {lab_pin.sym} 2940 4990 0 1 {name=l402 lab=VSS}
