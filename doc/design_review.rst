@@ -42,19 +42,23 @@ state in this tree. Figures are those of the last CI run, from the schematics.
      - serious
      - Ctot counts the canceller array and the OTA input. The integrator OTA is sized for
        6.5 nV/rtHz or less at ss and 85 C.
-     - Open until the crossing runs. The noise bench prints the OTA's white noise, and the project
-       row ota_noise holds it to 6.5 nV/rtHz at ss_hot. The crossing at ss, 85 C with bcs passives
-       belongs to the corners work.
+     - Closed. The noise bench prints the OTA's white noise, and the project row ota_noise holds
+       it to 6.5 nV/rtHz at ss_hot. The crossing x_ss_bcs_hot (ss, 85 C, bcs passives, 3.0 V)
+       gave 2121 e- rms and 6.08 nV/rtHz on the schematic (``make crossings``, recorded in
+       Crossing corners, Results).
    * - DR4
      - Gate-off edge at ss_hot, dark line, x8. A fast canceller edge drives OUT about 0.8 V down and
        clips it, and S2 leaves too little settling.
      - serious
      - The canceller drive slews over about 1 us. S2 is 350 counts and the conversion starts 350
        counts after the gate falls.
-     - Partly closed. The feedthrough bench prints the lowest and highest OUT around both gate
-       edges (out_min_v, out_max_v), and the project row dark_x8_swing holds the held CDS output of
-       a dark line at x8 inside its swing at every corner. The row that holds OUT inside its swing
-       belongs to the corners work.
+     - Closed. The feedthrough bench prints the lowest and highest OUT around both gate edges
+       of a dark and a 0.08 pC line (out_min_v, out_max_v), and the reset-loop bench sweeps OUT
+       with IN held at VREF_INT and prints where the OTA's gain falls 20 dB below its peak
+       (swing_low_v, swing_high_v). The project rows out_swing_low, out_swing_high,
+       ota_swing_low and ota_swing_high hold OUT inside 0.65 to 2.5 V and the OTA's gain over
+       that band at every corner, and dark_x8_swing holds the held CDS output of a dark line at
+       x8 inside its swing.
    * - DR5
      - CI time with about 40 whole-chain lines is about twice the 30-minute aim.
      - serious
@@ -68,9 +72,9 @@ state in this tree. Figures are those of the last CI run, from the schematics.
      - minor
      - Cramp is sized net of the ramp-node load, the parasitics across CF are budgeted, and the
        Iramp mirror allowance is 1.5 %.
-     - The ramp INL bench prints its slope against IBIAS/(32 Cramp) and the mirror error. The
-       conversion rows cover the sum. The rows at the slow and fast corners belong to the corners
-       work.
+     - Closed. The ramp INL bench prints its slope against IBIAS/(32 Cramp) (slope_err_pct)
+       and the mirror error, with Cramp sized at 3.94 pF of MIM net of about 60 fF on the ramp
+       node. The conversion rows at every corner and in mismatch cover the sum.
    * - DR7
      - A latch that resets every half count leaves COMP valid for a few nanoseconds only, and the
        synchroniser can sample its reset level.
