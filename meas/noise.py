@@ -5,9 +5,11 @@ by 4 sin^2(pi f T), replaced by its mean of 2 above 20/T where a log sweep canno
 the ripple. The two sampling instants that .noise cannot see add kT/C2 and
 kT/C1 (C1/C2)^2 at the output.
 
-The OTA's own input noise is the sum of the contributions of the integrator's OTA
-devices (instances xm*) divided by the gain from the source in series with VREF_INT,
-so the line, the switches and the later stages are left out of it.
+The OTA's input noise is the sum of the contributions of every MOS device of the
+integrator divided by the gain from the source in series with VREF_INT, so the line and
+the later stages are left out of it. The extracted layout names its devices by number, so
+the switches and their inverters are counted as well. They are static while the line
+integrates and add well under 1 % of the OTA's own noise power.
 """
 import math
 import os
@@ -88,11 +90,11 @@ def read_raw(path):
 
 
 def ota_input_noise(names, rows, instance="xint"):
-    """(frequency, V/rtHz) of the OTA devices of one integrator, referred to its input."""
-    device = re.compile(rf"onoise_\w\.{instance}\.xm\w*\.nsg13_hv_[np]mos")
+    """(frequency, V/rtHz) of the MOS devices of one integrator, referred to its input."""
+    device = re.compile(rf"onoise_\w\.{instance}\.x\w*\.nsg13_hv_[np]mos")
     columns = [index for index, name in enumerate(names) if device.fullmatch(name)]
     if not columns:
-        raise ValueError(f"no OTA device of {instance} in the noise run")
+        raise ValueError(f"no MOS device of {instance} in the noise run")
     try:
         frequency = rows[:, names.index("frequency")]
         gain = rows[:, names.index("onoise_spectrum")] / rows[:, names.index("inoise_spectrum")]

@@ -92,11 +92,19 @@ def ota_columns(gain=50.0, pair=3e-9, sink=1.5e-9, switch=12e-9):
 
 
 @pytest.mark.parametrize("gain", [50.0, 100.0])
-def test_ota_noise_sums_the_ota_devices_alone(tmp_path, gain):
+def test_ota_noise_sums_the_integrator_devices_once(tmp_path, gain):
     write_raw(tmp_path / "ota.raw", ota_columns(gain))
     frequency, en = ota_input_noise(*read_raw(tmp_path / "ota.raw"))
     assert list(frequency) == [1e5, 1e6]
-    assert en == pytest.approx([math.sqrt(2 * 3e-9 ** 2 + 2 * 1.5e-9 ** 2)] * 2, rel=1e-6)
+    assert en == pytest.approx([math.sqrt(2 * 3e-9 ** 2 + 2 * 1.5e-9 ** 2 + 12e-9 ** 2)] * 2, rel=1e-6)
+
+
+def test_ota_noise_reads_numbered_devices(tmp_path):
+    columns = {"frequency": [1e6], "inoise_spectrum": [5e-9], "onoise_spectrum": [5e-7],
+               "onoise_n.xint.x0.nsg13_hv_pmos": [3e-7], "onoise_n.xint.x1.nsg13_hv_nmos": [4e-7],
+               "onoise_n.xint.x1.nsg13_hv_nmos_flicker": [1e-7], "onoise_n.xcds.x2.nsg13_hv_nmos": [9e-7]}
+    write_raw(tmp_path / "ota.raw", columns)
+    assert ota_input_noise(*read_raw(tmp_path / "ota.raw"))[1] == pytest.approx([5e-9], rel=1e-6)
 
 
 def test_resistor_noise_is_read_and_must_be_there(tmp_path):
@@ -121,9 +129,9 @@ def test_garbled_raw_fails(tmp_path):
     columns = ota_columns()
     del columns["onoise_n.xint.xm1.nsg13_hv_pmos"], columns["onoise_n.xint.xm2.nsg13_hv_pmos"]
     del columns["onoise_n.xint.xmn1.nsg13_hv_nmos"], columns["onoise_n.xint.xmn2.nsg13_hv_nmos"]
-    del columns["onoise_n.xint.xm1.nsg13_hv_pmos_idid"]
+    del columns["onoise_n.xint.xm1.nsg13_hv_pmos_idid"], columns["onoise_n.xint.xsrn.nsg13_hv_nmos"]
     write_raw(tmp_path / "empty.raw", columns)
-    with pytest.raises(ValueError, match="no OTA device"):
+    with pytest.raises(ValueError, match="no MOS device"):
         ota_input_noise(*read_raw(tmp_path / "empty.raw"))
 
 
@@ -144,7 +152,7 @@ def test_end_to_end_and_missing_setup(tmp_path):
     write_raw(tmp_path / "ota_noise.raw", ota_columns())
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert float(result.stdout.split("ota_en_nv = ")[1].split()[0]) == pytest.approx(1e9 * math.sqrt(22.5e-18), rel=1e-3)
+    assert float(result.stdout.split("ota_en_nv = ")[1].split()[0]) == pytest.approx(1e9 * math.sqrt(22.5e-18 + 144e-18), rel=1e-3)
     expected_v2 = 2 * (20e-9) ** 2 * math.pi / 2 * 1e5 + sampled_variance(2e-12, 2e-12, 27)
     enc = float(result.stdout.split("enc_e = ")[1].split()[0])
     assert enc == pytest.approx(electrons(expected_v2, 2e12), rel=0.03)
