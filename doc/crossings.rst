@@ -50,17 +50,23 @@ recorded here.
 Running
 -------
 
-The run below was started with ``make crossings CORES=3``, which builds the netlists and the
-logic and then runs ``signoff run crossings/crossings.toml -v -j 3``. It started at
-Tue Dec 22 21:45:34 UTC 2026 and took 620 s of wall time on three cores, while other
-simulations shared the machine. Its verdict was SIGNOFF FAIL, with one row missed. Every figure
-comes from the schematics (build/xschem) with their estimated wire loads. The comparator bench
-was then mended (see Comparator bench below) and rerun alone at every crossing.
+The configuration was first run on the schematics with their estimated wire loads, which found
+the comparator bench fault described below. Once the integrator was drawn, its layout key was
+added and the configuration was run again with ``make crossings CORES=3``, which builds the
+netlists and the logic and runs ``signoff run crossings/crossings.toml -v -j 3``. That run ended
+at Tue Dec 22 23:04 UTC 2026 and took about 11 minutes on three cores. The integrator is
+simulated from its extracted layout and every other block from its schematic.
+
+The run's verdict was SIGNOFF FAIL, because the noise bench's script then looked for the
+integrator's OTA devices by their schematic names, which the extracted netlist does not keep.
+The script now sums every MOS device of the integrator, and the noise bench was rerun alone at
+each crossing with ``signoff sim crossings/crossings.toml noise --corner CORNER --samples 0``.
+Every row below is met.
 
 Results
 -------
 
-.. list-table:: Rows at each crossing
+.. list-table:: Rows at each crossing, integrator extracted
    :header-rows: 1
 
    * - Bench
@@ -74,18 +80,34 @@ Results
    * - loop_reset
      - pm_reset (deg)
      - at least 60
-     - 81.2
-     - 80.7
-     - 73.5
-     - 75.4
+     - 77.0
+     - 76.9
+     - 69.6
+     - 71.3
      - met
    * - loop_reset
      - op_reset (mV)
      - at most 50
      - 0.017
-     - 0.018
+     - 0.017
      - 0.017
      - 0.016
+     - met
+   * - loop_reset
+     - ota_swing_low (V)
+     - at most 0.65
+     - 0.613
+     - 0.590
+     - 0.500
+     - 0.529
+     - met
+   * - loop_reset
+     - ota_swing_high (V)
+     - at least 2.5
+     - 2.567
+     - 2.580
+     - 3.206
+     - 3.203
      - met
    * - loop_reset
      - integrator_supply (uA)
@@ -122,18 +144,18 @@ Results
    * - dark_x8
      - dark_x8_swing (V)
      - 0.6 to 2.2
-     - 2.189
-     - 2.183
-     - 2.177
      - 2.188
+     - 2.179
+     - 2.172
+     - 2.187
      - met
    * - dark_x8
      - cds_supply (uA)
      - at most 100
+     - 93.0
      - 93.2
-     - 93.4
-     - 93.5
-     - 93.2
+     - 93.3
+     - 93.0
      - met
    * - inl_ramp
      - inl_ramp (% FS)
@@ -163,7 +185,7 @@ Results
      - comparator_hold (errors)
      - at most 0
      - 0
-     - 0 (9 before the bench was mended)
+     - 0
      - 0
      - 0
      - met
@@ -189,7 +211,7 @@ Results
      - 0.0064
      - 0.13
      - 0.0049
-     - 0.000025
+     - 2.5e-05
      - met
    * - bias
      - bias_accuracy (%)
@@ -218,24 +240,24 @@ Results
    * - noise
      - noise (e- rms)
      - at most 2500
-     - 2121
-     - \(2096)
-     - \(1691)
-     - \(1704)
+     - 2086
+     - \(2067)
+     - \(1672)
+     - \(1681)
      - met
    * - noise
      - ota_noise (nV/rtHz)
      - at most 6.5
-     - 6.08
-     - \(6.02)
-     - \(4.22)
-     - \(4.28)
+     - 5.84
+     - \(5.78)
+     - \(4.02)
+     - \(4.07)
      - met
    * - noise
      - op_noise (mV)
      - at most 50
      - 0.017
-     - 0.018
+     - 0.017
      - 0.017
      - 0.016
      - met
@@ -250,7 +272,8 @@ Results
 
 The noise and ota_noise rows are judged at x_ss_bcs_hot only, as the specification sets noise at
 slow and 85 C. The figures in parentheses were printed by the same bench at the other crossings
-and are not judged. The noise figure is an estimate from .noise weighted by the CDS response,
+and are not judged. ota_noise sums the integrator's OTA, bias and static switch devices. The
+noise figure is an estimate from .noise weighted by the CDS response,
 from the integrator to the CDS output, and leaves out comparator and quantization noise.
 
 The ls_up_delay row sweeps both supplies at each crossing. Its sixteen values follow.
@@ -295,15 +318,16 @@ Design review cases
      - Result
    * - DR3, noise at ss, 85 C with bcs passives
      - x_ss_bcs_hot
-     - Met. 2121 e- rms against 2500, and the integrator OTA at 6.08 nV/rtHz against 6.5.
+     - Met. 2086 e- rms against 2500, and the integrator's devices at 5.84 nV/rtHz against
+       6.5, with the integrator extracted (2121 e- rms and 6.08 nV/rtHz on the schematic).
    * - ls_up from 1.08 V into 3.6 V
      - all four, swept
      - Met. The slowest falling edge is 2.83 ns at x_ss_bcs_hot (AVDD 3.6 V, DVDD 1.08 V)
        against 5 ns, and the static current stays under 0.2 nA.
    * - Reset-loop phase margin at the fast cold corner
      - x_ff_wcs_cold
-     - Met on the schematic with 73.5 degrees against 60. The run on the extracted integrator
-       comes with its layout.
+     - Met with 69.6 degrees against 60 on the extracted integrator (73.5 degrees on the
+       schematic).
 
 Comparator bench
 ----------------
@@ -357,5 +381,5 @@ The following were not run at the crossings:
 - the other benches of each block (loop_integrate, inl_cds, feedthrough, gain_drift, power) and
   the whole-chain conversion and range benches;
 - mismatch samples, since no row here has any;
-- any extracted layout, since no block is drawn yet;
+- the other blocks' layouts, since only the integrator is drawn;
 - the real-number model, which is not built yet.

@@ -116,3 +116,13 @@ edge and 18 strobes instead of 19. At x_ff_hot_low OUTL also rises to DVDD at po
 back by 19 ns, which the hold check read as a lost decision. The strobe edges are now counted
 from 150 ns, and the rerun at x_ff_hot_low (``signoff sim crossings/crossings.toml comparator
 --corner x_ff_hot_low --samples 0``) gave no lost or wrong decision and a delay of 1.69 ns.
+
+Noise script on the extracted integrator
+----------------------------------------
+
+With the integrator drawn, the noise bench's script found no OTA device (``make crossings``, noise
+at every crossing). It picked the OTA's devices by their schematic names (xm*), and the
+extracted netlist numbers its devices instead. The script now sums every MOS device of the
+integrator. The switches and inverters are static while the line integrates and add little, so
+the figure moved from 6.08 to 5.84 nV/rtHz at x_ss_bcs_hot with the extracted layout's own
+junctions and wiring.

@@ -44,7 +44,7 @@ state in this tree. Figures are those of the last CI run, from the schematics.
        6.5 nV/rtHz or less at ss and 85 C.
      - Closed. The noise bench prints the OTA's white noise, and the project row ota_noise holds
        it to 6.5 nV/rtHz at ss_hot. The crossing x_ss_bcs_hot (ss, 85 C, bcs passives, 3.0 V)
-       gave 2121 e- rms and 6.08 nV/rtHz on the schematic (``make crossings``, recorded in
+       gave 2086 e- rms and 5.84 nV/rtHz with the integrator extracted (``make crossings``, recorded in
        Crossing corners, Results).
    * - DR4
      - Gate-off edge at ss_hot, dark line, x8. A fast canceller edge drives OUT about 0.8 V down and
