@@ -5,9 +5,9 @@ RTL      := rtl/bulroic_ctrl.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist rtl timing conversion test pytest rtl-test signoff layout plot crossings
+.PHONY: all netlist rtl timing conversion test pytest rtl-test signoff layout extracted plot crossings
 
-all: netlist rtl layout conversion
+all: netlist rtl extracted conversion
 
 netlist: $(NETLISTS) timing
 
@@ -36,7 +36,7 @@ build/rtl/range_ends.vvp: $(RTL) tests/rtl/range_ends_tb.sv
 conversion: netlist rtl
 	signoff sim signoff/bulroic.toml conversion --corner tt --samples 0
 
-test: netlist rtl layout pytest rtl-test signoff
+test: netlist rtl extracted pytest rtl-test signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -45,14 +45,25 @@ rtl-test: build/rtl/range_ends.vvp
 	vvp -n $< | tee build/rtl/range_ends.log
 	@grep -q ' 0 failed' build/rtl/range_ends.log
 
-signoff: netlist rtl layout
+signoff: netlist rtl extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the crossings are recorded in doc/crossings.rst and gate nothing, since CI runs signoff/*.toml only
-crossings: netlist rtl
+crossings: netlist rtl extracted
 	signoff run crossings/crossings.toml -v $(if $(CORES),-j $(CORES))
 
 layout: build/gds/integrator.gds
+
+# magic's extraction, then its fingers merged into multi-finger devices for simulation
+extracted: build/merged/integrator.spice
+
+build/extracted/integrator.spice: build/gds/integrator.gds build/xschem/integrator.spice
+	signoff extract layout/extract.toml integrator
+	@test -s $@
+
+build/merged/integrator.spice: build/extracted/integrator.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	python3 layout/merge_fingers.py $< $@
 
 # the committed plot of the layout
 plot: doc/integrator_layout.png
