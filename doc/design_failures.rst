@@ -126,3 +126,16 @@ extracted netlist numbers its devices instead. The script now sums every MOS dev
 integrator. The switches and inverters are static while the line integrates and add little, so
 the figure moved from 6.08 to 5.84 nV/rtHz at x_ss_bcs_hot with the extracted layout's own
 junctions and wiring.
+
+Whole chain slowed by the extracted integrator
+----------------------------------------------
+
+With the integrator simulated from Magic's extraction, the two-line conversion bench at tt had
+not finished after 17 minutes, against about 7 minutes on the schematic (``signoff sim
+signoff/bulroic.toml conversion --corner tt --samples 0``, stopped by hand). Magic writes every
+finger of a PCell as a device of its own, so the cell held 366 MOS devices instead of 74, and
+every one is a PSP evaluation at every time point. layout/merge_fingers.py now merges the
+fingers that share their nets and length into one multi-finger device with summed width and
+junctions, and drops the shorted dummy capacitors, keeping every parasitic capacitor. The same
+bench then took 10 minutes and read a net code of 102 (dark 32). The rest of the slowdown comes
+from the 860 extracted capacitors.
