@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, and a second reading
 of the plan added one case (DR8). Each finding below was worked by hand through the plan, and the
 plan was changed to fix it. The last column names the test or run that covers the finding and its
-state in this tree. Figures are those of the last CI run, from the schematics.
+state in this tree. Each figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +90,15 @@ state in this tree. Figures are those of the last CI run, from the schematics.
      - serious
      - The reset phase is 300 counts instead of 100, and the later phases moved by 200 counts.
        After 6 us of reset and 4 us of S1 the residue is well under 1 LSB at the slow corner.
-     - The range bench converts 0.08 pC directly after a 0.78 pC line (row bright_line, at tt,
-       met with a net code of 102). A run of the same bench at ss_cold outside CI (``signoff sim
-       signoff/bulroic.toml range --corner ss_cold --samples 0``) did not finish within its
-       60-minute limit, so the case is not yet shown at the slow corners. It belongs to the
-       corners work.
+     - Closed. The range bench converts 0.08 pC directly after a 0.78 pC line (row bright_line,
+       at tt, in CI). The same bench was run outside CI at both slow corners, in a trial
+       configuration that allowed it 170 minutes (``signoff sim`` of the range bench with
+       ``--corner ss_hot`` and ``--corner ss_cold``), on the schematics before the integrator was
+       drawn. Both read a net code of 102 for the bright line, 1023 with OVR for 0.78 pC, 0 with
+       UNR for -30 fC and no stray flag. They took 52 and 92 minutes while other simulations
+       shared the machine, too long for CI.
 
-Two watch items showed no fault but need a run: the reset-loop phase margin at ff_cold on the
-extracted layout, and ls_up from 1.08 V into 3.6 V at ss and ff. Both belong to the crossing runs,
-which are not made yet.
+Two watch items showed no fault but needed a run. The reset-loop phase margin at the fast cold
+crossing (ff, wcs passives, -20 C, 3.6 V) is 69.6 degrees on the extracted integrator, and
+ls_up from 1.08 V into 3.6 V falls in 2.83 ns at most over the crossings, against 5 ns. Both come
+from ``make crossings`` and are recorded in Crossing corners.
