@@ -139,3 +139,9 @@ fingers that share their nets and length into one multi-finger device with summe
 junctions, and drops the shorted dummy capacitors, keeping every parasitic capacitor. The same
 bench then took 10 minutes and read a net code of 102 (dark 32). The rest of the slowdown comes
 from the 860 extracted capacitors.
+Most of the time per line goes into the PSP model evaluations, about 170 accepted time points
+for each comparator strobe. Raising xtrtol, the time-step tolerance of decks with XSPICE
+devices, from 7 to 35 cut the two-line conversion bench at tt from 436 to 316 s of CPU on the
+schematics, with the same codes and trip times within 0.01 ns (trial configurations of that
+bench). A larger maximum step failed with a time step too small at the first strobes, and
+reltol 5e-4 failed on the 0.78 pC line, so both stay as they were.
