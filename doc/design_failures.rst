@@ -145,3 +145,12 @@ devices, from 7 to 35 cut the two-line conversion bench at tt from 436 to 316 s 
 schematics, with the same codes and trip times within 0.01 ns (trial configurations of that
 bench). A larger maximum step failed with a time step too small at the first strobes, and
 reltol 5e-4 failed on the 0.78 pC line, so both stay as they were.
+
+xtrtol 35 at the slow, cold corner
+----------------------------------
+
+In the CI run on commit 3a04816 the conversion at ss_cold stopped with a time step too small at
+90.6 us, as the second line's ramp began to strobe, on the extracted integrator. Run alone at
+ss_cold in trial configurations, xtrtol 7 had not finished after the bench's 30 minutes and
+xtrtol 15 read a net code of 102 (dark 36). The whole-chain benches now use xtrtol 15, and the
+conversion bench is allowed 60 minutes.
