@@ -154,3 +154,16 @@ In the CI run on commit 3a04816 the conversion at ss_cold stopped with a time st
 ss_cold in trial configurations, xtrtol 7 had not finished after the bench's 30 minutes and
 xtrtol 15 read a net code of 102 (dark 36). The whole-chain benches now use xtrtol 15, and the
 conversion bench is allowed 60 minutes.
+
+Range end on the extracted integrator
+-------------------------------------
+
+In the CI run on commit 75261ef, the first with the integrator simulated from its layout, the
+0.78 pC line of the range bench read 1021 without OVR at tt, where the schematic had read 1023
+with OVR (CI run on b1970a4). The feedthrough bench at tt gives a charge gain of 1.981 V/pC on
+the extracted layout against 1.991 V/pC on the schematic, 0.5 % lower, and 0.5 % of the 1.55 V
+step of a 0.78 pC line is about 8 mV at VCDS, more than the margin that the schematic left
+below the ramp's end at count 1023. The 0.08 pC conversions still read 102 codes. This is the
+first recorded attempt. The fix to try next is CF0 sized net of the extracted capacitance across
+it, so that the layout's charge gain returns to the schematic's, and the range bench rerun at tt.
+The rows range_over_code and range_over_flag stand in signoff/pending until then.
