@@ -30,16 +30,20 @@ class LoopError(Exception):
     pass
 
 
+def numbered_words(path):
+    """(line number, words) of every line of a bench's file that is not blank."""
+    if not path.is_file():
+        raise LoopError(f"{path} is missing")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if line.split():
+            yield number, line.split()
+
+
 def read_loop(path):
     """Frequency and the four complex vectors A, B, C, D of one .loop file."""
     path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path} is missing")
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words in numbered_words(path):
         try:
             values = [float(word) for word in words]
         except ValueError:
@@ -119,13 +123,8 @@ def summarise(folder):
 def read_swing(path):
     """OUT levels and the gain in dB at each, from the "swing OUT GAIN_DB" rows of a bench."""
     path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path} is missing")
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words in numbered_words(path):
         try:
             if words[0] != "swing" or len(words) != 3:
                 raise ValueError
