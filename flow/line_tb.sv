@@ -9,7 +9,7 @@ module line_tb;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       comp = 1'b0;
-    logic       rst, s1, sin, can, rrst, strobe, gate, valid, ovr, unr;
+    logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, valid, ovr, unr;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
     logic [9:0] dout;
@@ -18,7 +18,7 @@ module line_tb;
     bulroic_ctrl dut (
         .clk, .rst_n, .start, .comp,
         .gain(2'd0), .cdsg(2'd0), .trim(5'd16),
-        .rst, .s1, .sin, .can, .rrst, .strobe,
+        .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
         .cfen, .cdsen, .trimo, .gate,
         .dout, .valid, .ovr, .unr
     );

@@ -30,9 +30,11 @@ PARAM_NAMES = (
     "lpf_tau_us",
     *(f"cds_gain_{gain}" for gain in range(4)),
     *(f"cds_reset_v_{gain}" for gain in range(4)),
+    "ramp_held_v",
     "ramp_start_v",
     "ramp_slope_v_per_count",
     "cmp_offset_v",
+    "cmp_gain",
     "cmp_delay_ns",
 )
 

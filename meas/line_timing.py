@@ -11,7 +11,7 @@ from pathlib import Path
 
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "bulroic_ctrl.sv"
 CLOCK_PERIOD = 20e-9
-PHASES = ("RST_END", "S1_END", "GATE_END", "SIN_END", "LINE_END")
+PHASES = ("RST_END", "AZ_END", "S1_END", "GATE_END", "SIN_END", "LINE_END")
 
 
 def read_counts(path=RTL):

@@ -5,6 +5,8 @@ module bulroic_analog (
     input  logic       s1,
     input  logic       sin,
     input  logic       rrst,
+    input  logic       az,
+    input  logic       clr,
     input  logic       gate,
     input  logic       strobe,
     input  logic [2:0] cfen,
@@ -31,11 +33,13 @@ module bulroic_analog (
     localparam int LPF_TAU = 8;
     localparam int CDS_GAIN = 9;
     localparam int CDS_RESET = 13;
-    localparam int RAMP_START = 17;
-    localparam int RAMP_SLOPE = 18;
-    localparam int CMP_OFFSET = 19;
-    localparam int CMP_DELAY = 20;
-    localparam int PARAMS = 21;
+    localparam int RAMP_HELD = 17;
+    localparam int RAMP_START = 18;
+    localparam int RAMP_SLOPE = 19;
+    localparam int CMP_OFFSET = 20;
+    localparam int CMP_GAIN = 21;
+    localparam int CMP_DELAY = 22;
+    localparam int PARAMS = 23;
 
     real value [PARAMS];
     bit  given [PARAMS];
@@ -44,13 +48,14 @@ module bulroic_analog (
     real t_last = 0.0;
     int  strobes = 0;
     real vcds_first = 0.0;
+    real vcds_stored = 0.0, vramp_stored = 0.0;
 
     real int_gain_v_per_pc [4];
     real cds_gain [4];
     real cds_reset_v [4];
     real tft_tau_ns, lpf_tau_ns;
     real ft_on_pc, ft_step_pc, ft_net_pc;
-    real ramp_start_v, ramp_slope_v_per_count, cmp_offset_v, cmp_delay_ns;
+    real ramp_held_v, ramp_start_v, ramp_slope_v_per_count, cmp_offset_v, cmp_gain, cmp_delay_ns;
 
     function automatic string param_name(input int index);
         case (index)
@@ -59,9 +64,11 @@ module bulroic_analog (
             FT_STEP: return "ft_step_fc";
             FT_NET: return "ft_net_fc";
             LPF_TAU: return "lpf_tau_us";
+            RAMP_HELD: return "ramp_held_v";
             RAMP_START: return "ramp_start_v";
             RAMP_SLOPE: return "ramp_slope_v_per_count";
             CMP_OFFSET: return "cmp_offset_v";
+            CMP_GAIN: return "cmp_gain";
             CMP_DELAY: return "cmp_delay_ns";
         endcase
         if (index >= CDS_RESET) return $sformatf("cds_reset_v_%0d", index - CDS_RESET);
@@ -131,12 +138,14 @@ module bulroic_analog (
         ft_on_pc = 1e-3 * value[FT_ON];
         ft_step_pc = 1e-3 * value[FT_STEP];
         ft_net_pc = 1e-3 * value[FT_NET];
+        ramp_held_v = value[RAMP_HELD];
         ramp_start_v = value[RAMP_START];
         ramp_slope_v_per_count = value[RAMP_SLOPE];
         cmp_offset_v = value[CMP_OFFSET];
+        cmp_gain = value[CMP_GAIN];
         cmp_delay_ns = value[CMP_DELAY];
-        if (!(tft_tau_ns > 0 && lpf_tau_ns > 0 && ramp_slope_v_per_count > 0 && cmp_delay_ns >= 0))
-            $fatal(1, "model: time constants, ramp slope and comparator delay must be positive");
+        if (!(tft_tau_ns > 0 && lpf_tau_ns > 0 && ramp_slope_v_per_count > 0 && cmp_gain > 0 && cmp_delay_ns >= 0))
+            $fatal(1, "model: time constants, ramp slope, comparator gain and delay must be positive");
         for (int g = 0; g < 4; g++)
             if (!(int_gain_v_per_pc[g] > 0 && cds_gain[g] > 0))
                 $fatal(1, "model: integrator and CDS gains must be positive");
@@ -145,12 +154,14 @@ module bulroic_analog (
         out = VREF_INT;
         vlpf = VREF_INT;
         vcds = cds_reset_v[0];
-        vramp = ramp_start_v;
+        vramp = ramp_held_v;
+        vramp_stored = ramp_held_v;
+        vcds_stored = vcds;
         loaded = 1'b1;
     endtask
 
     // control inputs as the blocks last saw them
-    logic rst_on = 1'b1, s1_on = 1'b1, sin_on = 1'b1, rrst_on = 1'b1, gate_on = 1'b0;
+    logic rst_on = 1'b1, s1_on = 1'b1, sin_on = 1'b1, rrst_on = 1'b1, az_on = 1'b1, clr_on = 1'b1, gate_on = 1'b0;
     logic [2:0] cf_banks = 3'b000, cds_banks = 3'b111;
     logic [4:0] trim_code = 5'd0;
 
@@ -215,19 +226,21 @@ module bulroic_analog (
         return cds_reset_of(cds_banks) - cds_gain_of(cds_banks) * (v - vlpf_sampled);
     endfunction
 
-    // ramp: VRAMP = ramp_start_v - slope (t - t_release) / 20 ns
+    // ramp: held at ramp_held_v, then VRAMP = ramp_start_v + slope (t - t_release) / 20 ns,
+    // where the step from ramp_held_v down to ramp_start_v at the release is the pedestal
 
     real t_release = 0.0;
 
     function automatic real ramp_out(input real t);
-        if (rrst_on) return ramp_start_v;
-        return ramp_start_v - ramp_slope_v_per_count * (t - t_release) / COUNT_NS;
+        if (rrst_on) return ramp_held_v;
+        return ramp_start_v + ramp_slope_v_per_count * (t - t_release) / COUNT_NS;
     endfunction
 
-    // comparator: high once VRAMP < VCDS + cmp_offset_v
+    // comparator: VCDS and VRAMP stored when AZ falls, then high once the ramp has risen by
+    // cmp_offset_v + cmp_gain (VCDS stored - VCDS)
 
     function automatic logic decides(input real v_ramp, input real v_cds);
-        return v_ramp < v_cds + cmp_offset_v;
+        return v_ramp - vramp_stored >= cmp_offset_v + cmp_gain * (vcds_stored - v_cds);
     endfunction
 
     // state advance
@@ -307,6 +320,17 @@ module bulroic_analog (
         end
     end
 
+    always @(az) begin
+        advance();
+        if (known(az, "AZ")) begin
+            if (!az && az_on) begin
+                vcds_stored = vcds;
+                vramp_stored = vramp;
+            end
+            az_on = az;
+        end
+    end
+
     always @(cfen) begin
         advance();
         if (known(cfen, "CFEN")) cf_banks = cfen;
@@ -322,9 +346,9 @@ module bulroic_analog (
         if (known(trimo, "TRIMO")) trim_code = trimo;
     end
 
-    // strobed decision, shown cmp_delay_ns after the edge
+    // strobed decision into the hold latch, shown cmp_delay_ns after the edge; CLR clears it
 
-    logic decision = 1'b0;
+    logic held = 1'b0;
 
     initial comp = 1'b0;
 
@@ -333,8 +357,18 @@ module bulroic_analog (
             advance();
             strobes++;
             if (strobes == 1) vcds_first = vcds;
-            decision = decides(ramp_out($realtime), vcds);
-            comp <= #(cmp_delay_ns) decision;
+            if (!clr_on && decides(ramp_out($realtime), vcds)) held = 1'b1;
+            comp <= #(cmp_delay_ns) held;
+        end
+    end
+
+    always @(clr) begin
+        if (known(clr, "CLR")) begin
+            clr_on = clr;
+            if (clr) begin
+                held = 1'b0;
+                comp <= #(cmp_delay_ns) 1'b0;
+            end
         end
     end
 
@@ -354,20 +388,20 @@ module bulroic_channel (
     output logic       unr
 );
 
-    logic       rst, s1, sin, can, rrst, strobe, gate, comp;
+    logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, comp;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
     real        out, vlpf, vcds, vramp;
 
     bulroic_ctrl control (
         .clk, .rst_n, .start, .comp, .gain, .cdsg, .trim,
-        .rst, .s1, .sin, .can, .rrst, .strobe,
+        .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
         .cfen, .cdsen, .trimo, .gate,
         .dout, .valid, .ovr, .unr
     );
 
     bulroic_analog analog (
-        .rst, .s1, .sin, .rrst, .gate, .strobe,
+        .rst, .s1, .sin, .rrst, .az, .clr, .gate, .strobe,
         .cfen, .cdsen, .trimo, .charge_pc,
         .comp, .out, .vlpf, .vcds, .vramp
     );

@@ -3,10 +3,10 @@
 // One input and one output vector, because d_cosim maps ports by position.
 module bulroic_cosim (
     input  logic [12:0] pins_in,
-    output logic [30:0] pins_out
+    output logic [32:0] pins_out
 );
 
-    logic       rst, s1, sin, can, rrst, strobe, gate, valid, ovr, unr;
+    logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, valid, ovr, unr;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
     logic [9:0] dout;
@@ -19,11 +19,11 @@ module bulroic_cosim (
         .gain  (pins_in[8:7]),
         .cdsg  (pins_in[6:5]),
         .trim  (pins_in[4:0]),
-        .rst, .s1, .sin, .can, .rrst, .strobe,
+        .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
         .cfen, .cdsen, .trimo, .gate,
         .dout, .valid, .ovr, .unr
     );
 
-    assign pins_out = {rst, s1, sin, can, rrst, strobe, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
+    assign pins_out = {rst, s1, sin, can, rrst, az, clr, strobe, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
 
 endmodule

@@ -2,6 +2,7 @@
 
 module bulroic_ctrl #(
     parameter int RST_END   = 300,
+    parameter int AZ_END    = 480,
     parameter int S1_END    = 500,
     parameter int GATE_END  = 1300,
     parameter int SIN_END   = 1650,
@@ -20,6 +21,8 @@ module bulroic_ctrl #(
     output logic       sin,
     output logic       can,
     output logic       rrst,
+    output logic       az,
+    output logic       clr,
     output logic       strobe,
     output logic [2:0] cfen,
     output logic [2:0] cdsen,
@@ -43,7 +46,7 @@ module bulroic_ctrl #(
     logic [3:0]  count_low;
     logic [7:0]  count_high;
     logic        line_last;
-    logic        rst_next, s1_next, sin_next, gate_next, conv_next;
+    logic        rst_next, az_next, s1_next, sin_next, gate_next, conv_next;
     logic        conv;
     logic        comp_meta, comp_sync;
     logic        take, tripped, capture;
@@ -89,19 +92,21 @@ module bulroic_ctrl #(
     // phases, clocked only when one of them changes
     always_comb begin
         rst_next  = !running || count < RST_END[11:0] - 12'd1;
+        az_next   = !running || count < AZ_END[11:0] - 12'd1;
         s1_next   = !running || count < S1_END[11:0] - 12'd1;
         sin_next  = !running || count < SIN_END[11:0] - 12'd1;
         gate_next = running && count >= S1_END[11:0] - 12'd1 && count < GATE_END[11:0] - 12'd1;
         conv_next = running && count >= SIN_END[11:0] - 12'd1 && count < LINE_END[11:0] - 12'd1;
     end
 
-    assign phase_en = !rst_n || {running_next, rst_next, s1_next, sin_next, gate_next, conv_next}
-                                != {running, rst, s1, sin, gate, conv};
+    assign phase_en = !rst_n || {running_next, rst_next, az_next, s1_next, sin_next, gate_next, conv_next}
+                                != {running, rst, az, s1, sin, gate, conv};
 
     always_ff @(posedge phase_clk or negedge rst_n) begin
         if (!rst_n) begin
             running <= 1'b0;
             rst     <= 1'b1;
+            az      <= 1'b1;
             s1      <= 1'b1;
             sin     <= 1'b1;
             rrst    <= 1'b1;
@@ -111,6 +116,7 @@ module bulroic_ctrl #(
         end else begin
             running <= running_next;
             rst     <= rst_next;
+            az      <= az_next;
             s1      <= s1_next;
             sin     <= sin_next;
             rrst    <= sin_next;
@@ -123,6 +129,10 @@ module bulroic_ctrl #(
     // strobe: the kit's clock gate, whose enable latch is open while clk is low. VALID stands
     // for the end of the count, since it is cleared at START and set only by the capture.
     assign strobe_en = conv && !valid;
+
+    // The comparator's hold latch is cleared whenever no strobe can come, so every conversion
+    // starts from a cleared latch and one taken after its last strobe leaves nothing behind.
+    assign clr = !strobe_en;
 
     sg13g2_lgcp_1 strobe_gate (
         .CLK  (clk),

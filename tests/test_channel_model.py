@@ -14,9 +14,11 @@ NOMINAL = {
     "lpf_tau_us": 0.8,
     **{f"cds_gain_{gain}": 2.0 ** gain for gain in range(4)},
     **{f"cds_reset_v_{gain}": 2.2 for gain in range(4)},
-    "ramp_start_v": 2.25,
+    "ramp_held_v": 0.65,
+    "ramp_start_v": 0.60,
     "ramp_slope_v_per_count": 1.5625e-3,
     "cmp_offset_v": 0.0,
+    "cmp_gain": 1.0,
     "cmp_delay_ns": 10.0,
 }
 
@@ -78,6 +80,20 @@ def test_net_feedthrough_moves_the_dark_code(tmp_path):
     assert codes[0.0] - codes[-10.0] in (12, 13, 14)
 
 
+def test_comparator_gain_and_offset(tmp_path):
+    lines = [line(0.0), line(0.4)]
+    codes = {}
+    for name, params in (("nominal", NOMINAL), ("gain", dict(NOMINAL, cmp_gain=1.1)),
+                         ("offset", dict(NOMINAL, cmp_offset_v=10 * LSB_V))):
+        dark, signal = channel_model.run_lines(params, lines, tmp_path / name)
+        codes[name] = (dark["code"], signal["code"] - dark["code"])
+    # Ca/Cb scales the net code and leaves the pedestal; an offset moves the dark code alone
+    assert abs(codes["gain"][1] - 1.1 * codes["nominal"][1]) <= 1
+    assert abs(codes["gain"][0] - codes["nominal"][0]) <= 1
+    assert codes["offset"][0] - codes["nominal"][0] in (9, 10, 11)
+    assert abs(codes["offset"][1] - codes["nominal"][1]) <= 1
+
+
 def test_trim_leaves_the_held_result(tmp_path):
     params = dict(NOMINAL, ft_on_fc=-300.0, ft_step_fc=19.3, ft_net_fc=0.0)
     lines = [line(0.0, trim=0), line(0.0, trim=16), line(0.0, trim=31), line(0.08, trim=0), line(0.08, trim=31)]
@@ -100,7 +116,7 @@ def test_read_params_round_trip(tmp_path):
     channel_model.write_params(tmp_path / "params.txt", NOMINAL)
     assert channel_model.read_params(tmp_path / "params.txt") == NOMINAL
     assert channel_model.read_params(write(tmp_path / "commented.txt", extra="   # trailing note\n\n")) == NOMINAL
-    assert len(channel_model.PARAM_NAMES) == len(set(channel_model.PARAM_NAMES)) == 21
+    assert len(channel_model.PARAM_NAMES) == len(set(channel_model.PARAM_NAMES)) == 23
 
 
 @pytest.mark.parametrize("edit", ["missing", "repeated", "unknown", "garbled", "nan", "inf", "underscore", "extra word",

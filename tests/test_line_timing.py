@@ -4,6 +4,7 @@ from meas.line_timing import read_counts, spice_params, times
 
 TABLE = """module bulroic_ctrl #(
     parameter int RST_END   = 300,
+    parameter int AZ_END    = 480,
     parameter int S1_END    = 500,
     parameter int GATE_END  = 1300,
     parameter int SIN_END   = 1650,
@@ -25,7 +26,7 @@ def test_counts_and_seconds(tmp_path):
 
 def test_the_sequencer_itself():
     counts = read_counts()
-    assert counts["RST_END"] < counts["S1_END"] < counts["LINE_END"]
+    assert counts["RST_END"] < counts["AZ_END"] < counts["S1_END"] < counts["LINE_END"]
 
 
 def test_out_of_order_fails(tmp_path):
@@ -55,4 +56,4 @@ def test_every_phase_at_20_ns_a_count(tmp_path):
     path = tmp_path / "ctrl.sv"
     path.write_text(TABLE)
     seconds = times(read_counts(path))
-    assert seconds == pytest.approx({"rst_end": 6e-6, "s1_end": 10e-6, "gate_end": 26e-6, "sin_end": 33e-6, "line_end": 54e-6})
+    assert seconds == pytest.approx({"rst_end": 6e-6, "az_end": 9.6e-6, "s1_end": 10e-6, "gate_end": 26e-6, "sin_end": 33e-6, "line_end": 54e-6})

@@ -7,9 +7,11 @@ module logic_bench;
     localparam real COUNT_NS = 20.0;
     localparam real CHARGE_GAIN_AT_HALF_PF = 2.0;
     localparam real VREF_CDS = 2.2;
+    localparam real RAMP_HELD_V = 0.65;
     localparam real PEDESTAL_V = 0.05;
     localparam real SLOPE_V = 1.5625e-3;
     localparam real CMP_OFFSET_V = 0.0;
+    localparam real CMP_GAIN = 1.0;
     localparam real CMP_DELAY_NS = 10.0;
     localparam real TFT_TAU_US = 2.8;
     localparam real LPF_TAU_US = 0.8;
@@ -51,7 +53,7 @@ module logic_bench;
 
     always @(posedge channel.strobe) strobe_edges++;
 
-    int rst_end, s1_end, gate_end, sin_end, line_end;
+    int rst_end, az_end, s1_end, gate_end, sin_end, line_end;
 
     task automatic check(input bit ok, input string what);
         checks++;
@@ -105,7 +107,7 @@ module logic_bench;
     // position on the ramp in codes; the code is its integer part
     function automatic real ramp_position(input real q, input int g, input int c, input int t);
         real vcds = VREF_CDS - cds_gain(c) * (held_vlpf(q, g, t) - VREF_INT);
-        return (VREF_CDS + PEDESTAL_V - vcds - CMP_OFFSET_V) / SLOPE_V;
+        return (PEDESTAL_V + CMP_OFFSET_V + CMP_GAIN * (VREF_CDS - vcds)) / SLOPE_V;
     endfunction
 
     // the integer part of the position, 0 below 1 and 1023 from 1023 on
@@ -134,12 +136,13 @@ module logic_bench;
 
     function automatic bit all_idle();
         return channel.rst === 1'b1 && channel.s1 === 1'b1 && channel.sin === 1'b1 && channel.rrst === 1'b1
-            && channel.gate === 1'b0 && channel.can === 1'b0;
+            && channel.az === 1'b1 && channel.gate === 1'b0 && channel.can === 1'b0;
     endfunction
 
+    // an unknown bit makes the reduction unknown; Icarus misread $isunknown over these 33 bits
     function automatic bit outputs_known();
-        return !$isunknown({channel.rst, channel.s1, channel.sin, channel.can, channel.rrst, channel.strobe,
-                            channel.gate, channel.cfen, channel.cdsen, channel.trimo, dout, valid, ovr, unr});
+        return (^{channel.rst, channel.s1, channel.sin, channel.can, channel.rrst, channel.az, channel.clr, channel.strobe,
+                  channel.gate, channel.cfen, channel.cdsen, channel.trimo, dout, valid, ovr, unr}) !== 1'bx;
     endfunction
 
     task automatic after_reset(input string name);
@@ -155,7 +158,7 @@ module logic_bench;
     task automatic line(input string name, input real q, input int g, input int c, input int t,
                         input int disturb = NONE, input int disturb_at = 0);
         int k, k_valid, strobes_seen, strobe_edges_before, phase_errors, strobe_errors, unknown_counts;
-        int code, valid_errors;
+        int code, valid_errors, clear_errors;
         bit comp_at_start, captured, aborted;
         real position, out_probe, vcds_first;
 
@@ -172,6 +175,7 @@ module logic_bench;
         strobe_errors = 0;
         unknown_counts = 0;
         valid_errors = 0;
+        clear_errors = 0;
         captured = 1'b0;
         aborted = 1'b0;
 
@@ -189,8 +193,11 @@ module logic_bench;
             if (!outputs_known()) unknown_counts++;
             if (channel.rst !== (k < rst_end || k > line_end) || channel.s1 !== (k < s1_end || k > line_end)
                 || channel.gate !== (k >= s1_end && k < gate_end) || channel.can !== (k >= s1_end && k < gate_end)
-                || channel.sin !== (k < sin_end || k > line_end) || channel.rrst !== (k < sin_end || k > line_end))
+                || channel.sin !== (k < sin_end || k > line_end) || channel.rrst !== (k < sin_end || k > line_end)
+                || channel.az !== (k < az_end || k > line_end))
                 phase_errors++;
+            // the hold latch is cleared until the ramp's release and again from the capture
+            if (channel.clr !== (k < sin_end || k > line_end || valid === 1'b1)) clear_errors++;
             if (k == 0) check(valid === 1'b0 && ovr === 1'b0 && unr === 1'b0,
                               $sformatf("%s: VALID and flags cleared at START", name));
             if (k == 1) check(channel.cfen === cfen_of(g) && channel.cdsen === cdsen_of(c) && channel.trimo === t,
@@ -252,8 +259,10 @@ module logic_bench;
             return;
         end
 
-        check(phase_errors == 0, $sformatf("%s: RST, S1, GATE, CAN, SIN and RRST at the ctrl's counts (%0d counts off)",
+        check(phase_errors == 0, $sformatf("%s: RST, AZ, S1, GATE, CAN, SIN and RRST at the ctrl's counts (%0d counts off)",
                                           name, phase_errors));
+        check(clear_errors == 0, $sformatf("%s: CLR high outside the strobes, low from the release to the capture (%0d counts off)",
+                                          name, clear_errors));
         check(unknown_counts == 0, $sformatf("%s: outputs known at every count (%0d counts unknown)", name, unknown_counts));
         check(captured && k_valid > sin_end && k_valid <= line_end,
               $sformatf("%s: VALID during the conversion (count %0d)", name, k_valid));
@@ -274,7 +283,9 @@ module logic_bench;
         repeat (GAP_COUNTS) begin
             @(negedge clk);
             if (valid !== 1'b1 || from_gray(dout) != code || !all_idle() || channel.strobe !== 1'b0) valid_errors++;
+            if (channel.clr !== 1'b1 || channel.comp !== 1'b0) clear_errors++;
         end
+        if (captured) check(clear_errors == 0, $sformatf("%s: CLR high and COMP cleared after the capture", name));
         if (captured) check(valid_errors == 0, $sformatf("%s: idle with VALID and DOUT held until the next START", name));
     endtask
 
@@ -289,15 +300,18 @@ module logic_bench;
         channel.analog.set_param("ft_step_fc", FT_STEP_FC);
         channel.analog.set_param("ft_net_fc", FT_NET_FC);
         channel.analog.set_param("lpf_tau_us", LPF_TAU_US);
-        channel.analog.set_param("ramp_start_v", VREF_CDS + PEDESTAL_V);
+        channel.analog.set_param("ramp_held_v", RAMP_HELD_V);
+        channel.analog.set_param("ramp_start_v", RAMP_HELD_V - PEDESTAL_V);
         channel.analog.set_param("ramp_slope_v_per_count", SLOPE_V);
         channel.analog.set_param("cmp_offset_v", CMP_OFFSET_V);
+        channel.analog.set_param("cmp_gain", CMP_GAIN);
         channel.analog.set_param("cmp_delay_ns", CMP_DELAY_NS);
         channel.analog.use_params();
     endtask
 
     initial begin
         rst_end = channel.control.RST_END;
+        az_end = channel.control.AZ_END;
         s1_end = channel.control.S1_END;
         gate_end = channel.control.GATE_END;
         sin_end = channel.control.SIN_END;
@@ -323,7 +337,7 @@ module logic_bench;
         check(channel.comp === 1'b0, "COMP low after an over-range line");
         line("0.8 pC after OVR", 0.8, 0, 0, 16);
         line("code 1022", (1022.5 - ramp_position(0.0, 0, 0, 16)) / (ramp_position(0.1, 0, 0, 16) - ramp_position(0.0, 0, 0, 16)) * 0.1, 0, 0, 16);
-        check(channel.comp === 1'b1, "COMP high after a tripped line");
+        check(channel.comp === 1'b0, "COMP cleared after a tripped line");
         line("code 1 after a trip", (1.5 - ramp_position(0.0, 0, 0, 16)) / (ramp_position(0.1, 0, 0, 16) - ramp_position(0.0, 0, 0, 16)) * 0.1, 0, 0, 16);
         line("-30 fC", -0.03, 0, 0, 16);
         line("-30 fC after UNR", -0.03, 0, 0, 16);

@@ -8,7 +8,7 @@ module range_ends_tb;
     logic       comp = 1'b0;
     logic [9:0] dout;
     logic       valid, ovr, unr, strobe;
-    logic       rst, s1, sin, can, rrst, gate;
+    logic       rst, s1, sin, can, rrst, az, clr, gate;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
 
@@ -20,7 +20,7 @@ module range_ends_tb;
     bulroic_ctrl dut (
         .clk, .rst_n, .start, .comp,
         .gain(2'd0), .cdsg(2'd0), .trim(5'd12),
-        .rst, .s1, .sin, .can, .rrst, .strobe,
+        .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
         .cfen, .cdsen, .trimo, .gate,
         .dout, .valid, .ovr, .unr
     );

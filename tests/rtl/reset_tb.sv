@@ -2,7 +2,7 @@
 
 module reset_tb;
 
-    localparam int WIDTH = 31;
+    localparam int WIDTH = 33;
     localparam int RESET_CYCLES = 5;
 
     logic       clk = 1'b0;
@@ -13,7 +13,7 @@ module reset_tb;
     logic [1:0] cdsg = 2'd1;
     logic [4:0] trim = 5'd22;
 
-    logic       rst, s1, sin, can, rrst, strobe, gate, valid, ovr, unr;
+    logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, valid, ovr, unr;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
     logic [9:0] dout;
@@ -25,22 +25,24 @@ module reset_tb;
 
     bulroic_ctrl dut (
         .clk, .rst_n, .start, .comp, .gain, .cdsg, .trim,
-        .rst, .s1, .sin, .can, .rrst, .strobe,
+        .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
         .cfen, .cdsen, .trimo, .gate,
         .dout, .valid, .ovr, .unr
     );
 
-    assign outputs = {rst, s1, sin, can, rrst, strobe, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
+    assign outputs = {rst, s1, sin, can, rrst, az, clr, strobe, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
 
     always #10 clk = !clk;
 
     function automatic string port_name(input int index);
         case (index)
-            30: return "rst";
-            29: return "s1";
-            28: return "sin";
-            27: return "can";
-            26: return "rrst";
+            32: return "rst";
+            31: return "s1";
+            30: return "sin";
+            29: return "can";
+            28: return "rrst";
+            27: return "az";
+            26: return "clr";
             25: return "strobe";
             13: return "gate";
             2: return "valid";
