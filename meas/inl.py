@@ -5,8 +5,9 @@
 
 The line is fitted by least squares over 10 to 90 % of the range, and the INL is the largest
 deviation from it inside that window, in % of the full scale: the ramp's span over 1023 counts,
-or 1.6 V at the CDS output. The ramp also gets its slope against IBIAS / (32 Cramp) and its
-start, taken from the fitted line at count 0, against VRAMP0 and the dark VCDS.
+or 1.6 V at the CDS output. The ramp rises, and it also gets its slope against IBIAS / (32 Cramp)
+and its start, taken from the fitted line at count 0, against VRAMP0. The comparator decides at one
+level, so the step below VRAMP0 at the release is the pedestal.
 """
 
 import os
@@ -120,23 +121,23 @@ def read_rows(path, columns):
 def ramp(folder):
     folder = Path(folder)
     data = read_rows(folder / "ramp.dat", ("count", "vramp"))
-    params = read_params(folder / "run.sp", ("cramp", "ibias", "tcount", "vramp0_level", "vref_cds"))
+    params = read_params(folder / "run.sp", ("cramp", "ibias", "tcount", "vramp0_level"))
     count, vramp = data["count"], data["vramp"]
     if len(count) != RAMP_COUNTS + 1 or not np.allclose(count, np.arange(RAMP_COUNTS + 1), atol=1e-6):
         raise InlError(f"ramp.dat must hold counts 0 to {RAMP_COUNTS}, one a row")
     slope, start, deviation = best_line(count, vramp, WINDOW[0] * RAMP_COUNTS, WINDOW[1] * RAMP_COUNTS)
-    if not slope < 0:
-        raise InlError(f"the ramp does not fall (slope {slope:g} V per count)")
-    span = -slope * RAMP_COUNTS
+    if not slope > 0:
+        raise InlError(f"the ramp does not rise (slope {slope:g} V per count)")
+    span = slope * RAMP_COUNTS
     ideal = params["ibias"] / RAMP_DIVIDER / params["cramp"] * params["tcount"]
-    pedestal = start - params["vref_cds"]
+    step = params["vramp0_level"] - start
     return {
         "inl_pct": 100.0 * deviation / span,
-        "slope_mv_per_count": -1e3 * slope,
-        "slope_err_pct": 100.0 * (-slope / ideal - 1.0),
-        "release_step_mv": 1e3 * (params["vramp0_level"] - start),
-        "pedestal_mv": 1e3 * pedestal,
-        "pedestal_codes": pedestal / -slope,
+        "slope_mv_per_count": 1e3 * slope,
+        "slope_err_pct": 100.0 * (slope / ideal - 1.0),
+        "release_step_mv": 1e3 * step,
+        "pedestal_mv": 1e3 * step,
+        "pedestal_codes": step / slope,
     }
 
 

@@ -4,7 +4,7 @@ import pytest
 from meas import inl
 
 RAMP_DECK = """bulroic ramp linearity
-.param cramp=4p ibias=10u tcount=20n vramp0_level=2.25 vref_cds=2.20
+.param cramp=4p ibias=10u tcount=20n vramp0_level=0.65 vref_cds=2.20
 .param t_release=4u t_edge=3n
 """
 
@@ -65,13 +65,14 @@ def test_ramp_figures(tmp_path):
     count = np.arange(1024)
     ideal = 10e-6 / 32 / 4e-12 * 20e-9
     slope = 1.01 * ideal
-    vramp = 2.20 + 0.05 - 0.001 - slope * count + 0.4e-3 * np.sin(np.pi * count / 1023)
+    vramp = 0.65 - 0.049 + slope * count + 0.4e-3 * np.sin(np.pi * count / 1023)
     write_ramp(tmp_path, vramp)
     figures = inl.ramp(tmp_path)
     assert figures["slope_mv_per_count"] == pytest.approx(1e3 * slope, rel=1e-3)
     assert figures["slope_err_pct"] == pytest.approx(1.0, abs=0.05)
     assert 0.01 < figures["inl_pct"] < 0.03
-    assert figures["release_step_mv"] == pytest.approx(1.0, abs=0.4)
+    # the bow lifts the fitted line by about 0.3 mV
+    assert figures["release_step_mv"] == pytest.approx(49.0, abs=0.4)
     assert figures["pedestal_mv"] == pytest.approx(49.0, abs=0.4)
     assert figures["pedestal_codes"] == pytest.approx(figures["pedestal_mv"] / figures["slope_mv_per_count"])
 
@@ -79,15 +80,15 @@ def test_ramp_figures(tmp_path):
 def test_ramp_scales_with_the_span(tmp_path):
     count = np.arange(1024)
     bow = 0.4e-3 * np.sin(np.pi * count / 1023)
-    write_ramp(tmp_path, 2.25 - 1.5625e-3 * count + bow)
+    write_ramp(tmp_path, 0.6 + 1.5625e-3 * count + bow)
     full = inl.ramp(tmp_path)["inl_pct"]
-    write_ramp(tmp_path, 2.25 - 0.78125e-3 * count + bow)
+    write_ramp(tmp_path, 0.6 + 0.78125e-3 * count + bow)
     half = inl.ramp(tmp_path)["inl_pct"]
     assert half == pytest.approx(2 * full, rel=1e-3)
 
 
-def test_ramp_rejects_a_rising_ramp(tmp_path):
-    write_ramp(tmp_path, 0.6 + 1.5625e-3 * np.arange(1024))
+def test_ramp_rejects_a_falling_ramp(tmp_path):
+    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1024))
     with pytest.raises(inl.InlError):
         inl.ramp(tmp_path)
 
@@ -95,14 +96,14 @@ def test_ramp_rejects_a_rising_ramp(tmp_path):
 def test_ramp_rejects_missing_and_garbled_input(tmp_path):
     with pytest.raises(inl.InlError):
         inl.ramp(tmp_path)
-    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1000))
+    write_ramp(tmp_path, 0.6 + 1.5625e-3 * np.arange(1000))
     with pytest.raises(inl.InlError):
         inl.ramp(tmp_path)
-    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1024), deck="bulroic ramp\n.param cramp=4p\n")
+    write_ramp(tmp_path, 0.6 + 1.5625e-3 * np.arange(1024), deck="bulroic ramp\n.param cramp=4p\n")
     with pytest.raises(inl.InlError):
         inl.ramp(tmp_path)
-    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1024))
-    (tmp_path / "ramp.dat").write_text("count vramp\n0 2.25\n1 oops\n")
+    write_ramp(tmp_path, 0.6 + 1.5625e-3 * np.arange(1024))
+    (tmp_path / "ramp.dat").write_text("count vramp\n0 0.6\n1 oops\n")
     with pytest.raises(inl.InlError):
         inl.ramp(tmp_path)
 
@@ -170,7 +171,7 @@ def test_last_param_wins(tmp_path):
 
 def test_ramp_window_is_ten_to_ninety_percent_of_the_counts(tmp_path):
     count = np.arange(1024)
-    vramp = 2.25 - 1.5625e-3 * count
+    vramp = 0.6 + 1.5625e-3 * count
     vramp[50] += 0.1
     vramp[970] -= 0.1
     write_ramp(tmp_path, vramp)
@@ -185,7 +186,7 @@ def test_ramp_window_is_ten_to_ninety_percent_of_the_counts(tmp_path):
 
 def test_columns_follow_the_header(tmp_path):
     count = np.arange(1024)
-    vramp = 2.25 - 1.5625e-3 * count
+    vramp = 0.6 + 1.5625e-3 * count
     rows = ["vramp count"] + [f"{v:.9f} {c:d}" for c, v in zip(count, vramp)]
     (tmp_path / "ramp.dat").write_text("\n".join(rows) + "\n")
     (tmp_path / "run.sp").write_text(RAMP_DECK)
@@ -220,7 +221,7 @@ def test_cds_inl_is_against_the_full_scale_not_the_gain(tmp_path):
 def test_main_ramp(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert inl.main(["ramp"]) != 0
-    write_ramp(tmp_path, 2.25 - 1.5625e-3 * np.arange(1024))
+    write_ramp(tmp_path, 0.6 + 1.5625e-3 * np.arange(1024))
     assert inl.main(["ramp"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["slope_mv_per_count"]) == pytest.approx(1.5625)
