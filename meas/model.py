@@ -2,9 +2,9 @@
 agreement with a whole-chain transistor conversion, run by signoff as a command bench.
 
 Every block runs on transistors at this run's corner and sample: the front end (integrator,
-LPF and CDS with the panel line) line by line at each gain, CDS gain and two trim codes, the
-LPF alone, the ramp, and one comparator slice. The model then converts the same lines as the
-whole-chain deck, which runs last.
+LPF and CDS with the panel line) line by line at each gain and CDS gain, dark lines at nine
+trim codes for the canceller, the LPF alone, the ramp, and one comparator slice. The model
+then converts the same lines as the whole-chain deck, which runs last.
 """
 
 import math
@@ -16,7 +16,7 @@ from pathlib import Path
 
 from meas import channel_model
 from meas.conversion import read_lines
-from meas.feedthrough import BenchError, parse
+from meas.feedthrough import SETTLED, BenchError, parse
 from meas.gain_drift import expand
 from meas.line_timing import times
 from meas.spice import spiceinit
@@ -27,7 +27,6 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "li
 CONVERSION_PC = 0.08
 FULL_SCALE_PC = 0.8
 CHAIN_TRIM = 16
-GATE_SETTLED = 2e-6
 FIT_TIMES = (3e-6, 6e-6)
 BEFORE = 20e-9
 
@@ -40,12 +39,18 @@ FRONTEND_RUNS = (
     ("cds1", 0, 1, CHAIN_TRIM, 0.1),
     ("cds2", 0, 2, CHAIN_TRIM, 0.05),
     ("cds3", 0, 3, CHAIN_TRIM, 0.025),
-    ("trim0", 0, 0, 0, 0.2),
 )
 CFEN = {0: (0, 0, 0), 1: (1, 0, 0), 2: (1, 1, 0), 3: (1, 1, 1)}
 CDSEN = {0: (1, 1, 1), 1: (1, 1, 0), 2: (1, 0, 0), 3: (0, 0, 0)}
+
+# The canceller is read from dark lines at CF = 4 pF, where the nine codes around the chain's
+# keep OUT inside the OTA's swing. At 0.5 pF two codes under the best already take OUT below 0.65 V.
+CANCELLER_GAIN = 3
+CANCELLER_CODES = tuple(range(CHAIN_TRIM - 4, CHAIN_TRIM + 5))
+CANCELLER_MEASURES = ("out_s1", "out_on", "out_low", "out_high")
+SWING = (0.65, 2.5)
 FRONTEND_MEASURES = tuple(f"{line}_{name}" for line in ("dark", "signal")
-                          for name in ("out_s1", "out_on", "out_t1", "out_t2", "out_end", "vlpf_s1", "vlpf_end", "vcds_held"))
+                          for name in ("out_s1", "out_t1", "out_t2", "out_end", "vlpf_s1", "vlpf_end", "vcds_held"))
 
 
 # simulations
@@ -82,7 +87,6 @@ def frontend_body(gain, cdsg, trim, charge_pc, phases):
     gate_on, sin_end = phases["s1_end"], phases["sin_end"]
     points = {
         "out_s1": ("out", gate_on - BEFORE),
-        "out_on": ("out", gate_on + GATE_SETTLED),
         "out_t1": ("out", gate_on + FIT_TIMES[0]),
         "out_t2": ("out", gate_on + FIT_TIMES[1]),
         "out_end": ("out", sin_end - BEFORE),
@@ -110,6 +114,30 @@ brs rs 0 v = time >= t_line_end ? v(gate) : 0
 save out vlpf vcds
 tran 10n {2 * line:.6g}
 {chr(10).join(measures)}
+.endc
+"""
+
+
+def canceller_body(gain, code, phases):
+    """One dark line at one trim code, OUT read before the gate and once the gate edge has settled."""
+    settings = [f"cfen{bit}={level}" for bit, level in enumerate(CFEN[gain])]
+    settings += [f"trim{bit}={code >> bit & 1}" for bit in range(5)]
+    reset_end, gate_on, sin_end = phases["rst_end"], phases["s1_end"], phases["sin_end"]
+    return f"""
+.include $ROOT/benches/frontend.spice
+.param {' '.join(settings)}
+
+xrow gd far panel_pixel q=0
+xgd gate dvdd gd panel_gate
+
+.control
+save out
+tran 10n {sin_end:.6g}
+meas tran out_s1 find v(out) at={gate_on - BEFORE:.6g}
+meas tran out_on find v(out) at={gate_on + SETTLED:.6g}
+meas tran out_low min v(out) from={reset_end:.6g} to={sin_end:.6g}
+meas tran out_high max v(out) from={reset_end:.6g} to={sin_end:.6g}
+{chr(10).join(f'echo "result {name} $&{name}"' for name in CANCELLER_MEASURES)}
 .endc
 """
 
@@ -212,8 +240,40 @@ def cds_reset(run, gain):
     return run["dark_vcds_held"] + gain * (run["dark_vlpf_end"] - run["dark_vlpf_s1"])
 
 
-def parameters(frontend, lpf_tau_us, ramp, comparator, phases):
-    """Model parameters from the block results; frontend maps each FRONTEND_RUNS name to its run."""
+def check_swing(canceller):
+    """BenchError unless OUT stayed inside the OTA's swing in every canceller run."""
+    low, high = SWING
+    outside = [f"code {code} ({run['out_low']:.3f} to {run['out_high']:.3f} V)" for code, run in sorted(canceller.items())
+               if not low <= run["out_low"] <= run["out_high"] <= high]
+    if outside:
+        raise BenchError(f"OUT leaves {low:g} to {high:g} V in the canceller runs at {', '.join(outside)}, "
+                         f"so their steps are clipped")
+
+
+def canceller_line(canceller, gain_v_per_pc):
+    """Residual at code 0 and its step per code in fC of signal sign, a least-squares line over the codes.
+
+    canceller maps each trim code to its dark line, read through gain_v_per_pc.
+    """
+    check_swing(canceller)
+    if len(canceller) < 2:
+        raise BenchError(f"the canceller was run at {len(canceller)} code, too few for a step")
+    codes = sorted(canceller)
+    residuals = [1000 * (canceller[code]["out_on"] - canceller[code]["out_s1"]) / gain_v_per_pc for code in codes]
+    mean_code = sum(codes) / len(codes)
+    mean_residual = sum(residuals) / len(residuals)
+    slope = (sum((code - mean_code) * (residual - mean_residual) for code, residual in zip(codes, residuals))
+             / sum((code - mean_code) ** 2 for code in codes))
+    if not slope > 0:
+        raise BenchError(f"the canceller's residual changes by {slope:.4g} fC per code, not a rising step")
+    return mean_residual - slope * mean_code, slope
+
+
+def parameters(frontend, lpf_tau_us, ramp, comparator, phases, canceller):
+    """Model parameters from the block results.
+
+    frontend maps each FRONTEND_RUNS name to its run, and canceller each CANCELLER_CODES code.
+    """
     gate_time = phases["gate_end"] - phases["s1_end"]
     charge = {name: charge_pc for name, _, _, _, charge_pc in FRONTEND_RUNS}
     params = {}
@@ -225,13 +285,9 @@ def parameters(frontend, lpf_tau_us, ramp, comparator, phases):
         tau = tau or run_tau
     params["tft_tau_us"] = 1e6 * tau
 
-    # feedthrough charges referred through the 0.5 pF gain, in fC of signal sign
-    unit = 1000 / params["int_gain_v_per_pc_0"]
-    on_chain = unit * step(frontend["gain0"], "dark", "out_on")
-    on_zero = unit * step(frontend["trim0"], "dark", "out_on")
-    params["ft_on_fc"] = on_zero
-    params["ft_step_fc"] = (on_chain - on_zero) / CHAIN_TRIM
-    params["ft_net_fc"] = unit * step(frontend["gain0"], "dark", "out_end")
+    # feedthrough charges in fC of signal sign
+    params["ft_on_fc"], params["ft_step_fc"] = canceller_line(canceller, params[f"int_gain_v_per_pc_{CANCELLER_GAIN}"])
+    params["ft_net_fc"] = 1000 / params["int_gain_v_per_pc_0"] * step(frontend["gain0"], "dark", "out_end")
     params["lpf_tau_us"] = lpf_tau_us
 
     for cdsg, name in enumerate(("gain0", "cds1", "cds2", "cds3")):
@@ -286,12 +342,15 @@ def measure(folder, header, netlist, vddl):
     for name, gain, cdsg, trim, charge_pc in FRONTEND_RUNS:
         frontend[name] = runner.run(f"model_frontend_{name}", f"bulroic model front end {name}",
                                     frontend_body(gain, cdsg, trim, charge_pc, phases), FRONTEND_MEASURES)
+    canceller = {code: runner.run(f"model_canceller_{code:02d}", f"bulroic model canceller code {code}",
+                                  canceller_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
+                 for code in CANCELLER_CODES}
     lpf = runner.run("model_lpf", "bulroic model lpf", printed(deck_body("lpf_tau"), ["tau_us"]), ["tau_us"])
     ramp = runner.run("model_ramp", "bulroic model ramp", printed(deck_body("ramp_slope"), ["counts_per_volt", "ramp_start_v"]),
                       ["counts_per_volt", "ramp_start_v"])
     comparator = runner.run("model_comparator", "bulroic model comparator", COMPARATOR_BODY,
                             ["cmp_offset_v", "cmp_delay_ns"])
-    params = parameters(frontend, lpf["tau_us"], ramp, comparator, phases)
+    params = parameters(frontend, lpf["tau_us"], ramp, comparator, phases, canceller)
     channel_model.write_params(Path(folder) / "model_params.txt", params)
 
     model = channel_model.run_lines(params, model_lines(), str(Path(folder) / "model"))

@@ -66,23 +66,105 @@ def phases():
 
 def frontend_set():
     runs = {}
-    for name, gain, cdsg, trim, charge in model.FRONTEND_RUNS:
+    for name, gain, cdsg, _, charge in model.FRONTEND_RUNS:
         int_gain = 2.0 / 2 ** gain
         amplitude = int_gain * charge
-        # the gate-on residual is 10 fC at code 0 and falls by 1 fC a code
-        dark_on = int_gain * 1e-3 * (10 - trim)
-        runs[name] = frontend_run(amplitude, 2.8e-6, dark_on=dark_on, dark_end=int_gain * 3e-3,
+        # a dark line sits 6 fC under its reset level while the gate is on
+        runs[name] = frontend_run(amplitude, 2.8e-6, dark_on=-int_gain * 6e-3, dark_end=int_gain * 3e-3,
                                   cds_gain=2 ** cdsg, reset=2.2 + 0.001 * cdsg)
     return runs
 
 
+def canceller_set(on_fc=-300.0, step_fc=19.3, gain=0.25, codes=model.CANCELLER_CODES, level=0.70):
+    """Dark lines whose OUT steps by gain (on + step code) at the gate, with 5 mV of edge spikes."""
+    runs = {}
+    for code in codes:
+        moved = level + gain * (on_fc + step_fc * code) / 1000
+        runs[code] = {"out_s1": level, "out_on": moved,
+                      "out_low": min(level, moved) - 0.005, "out_high": max(level, moved) + 0.005}
+    return runs
+
+
+def test_canceller_line_known_answer():
+    assert model.canceller_line(canceller_set(), 0.25) == pytest.approx((-300.0, 19.3), rel=1e-9)
+    # the same steps read through twice the gain are half the charge
+    assert model.canceller_line(canceller_set(), 0.5) == pytest.approx((-150.0, 9.65), rel=1e-9)
+
+
+def test_canceller_line_averages_uneven_codes():
+    runs = canceller_set(on_fc=0.0, step_fc=0.0)
+    for index, code in enumerate(sorted(runs)):
+        # the binary array's steps alternate 21 and 18 fC about their line
+        runs[code]["out_on"] = 0.70 + 0.25 * (19.5 * (code - 16) + (0.75 if index % 2 else -0.75)) / 1000
+    on, step = model.canceller_line(runs, 0.25)
+    assert step == pytest.approx(19.5, abs=0.2)
+    assert on == pytest.approx(-19.5 * 16, abs=3)
+
+
+def test_canceller_line_needs_a_rising_step():
+    with pytest.raises(model.BenchError):
+        model.canceller_line(canceller_set(step_fc=-19.3), 0.25)
+    with pytest.raises(model.BenchError):
+        model.canceller_line(canceller_set(codes=(16,)), 0.25)
+    with pytest.raises(model.BenchError):
+        model.canceller_line({}, 0.25)
+
+
+def test_swing_inside_band_passes():
+    model.check_swing(canceller_set())
+    edge = canceller_set()
+    edge[12]["out_low"], edge[20]["out_high"] = 0.65, 2.5
+    model.check_swing(edge)
+
+
+@pytest.mark.parametrize("code", [12, 20])
+@pytest.mark.parametrize("name, level", [("out_low", 0.649), ("out_high", 2.501)])
+def test_swing_outside_band_fails(code, name, level):
+    runs = canceller_set()
+    runs[code][name] = level
+    with pytest.raises(model.BenchError, match=f"code {code} "):
+        model.check_swing(runs)
+    with pytest.raises(model.BenchError):
+        model.canceller_line(runs, 0.25)
+
+
+def test_clipped_trim_zero_run_fails():
+    # at CF = 0.5 pF, TRIM 0 leaves -0.30 pC, which would take OUT to 0.10 V, and the OTA clips near 0.27 V
+    runs = canceller_set(gain=2.0, codes=(0, 16))
+    runs[0]["out_on"] = runs[0]["out_low"] = 0.27
+    with pytest.raises(model.BenchError, match="code 0 "):
+        model.canceller_line(runs, 2.0)
+
+
+def test_out_of_band_run_stops_the_bench(monkeypatch, tmp_path, capsys):
+    def measure(folder, header, netlist, vddl):
+        runs = canceller_set()
+        runs[13]["out_low"] = 0.61
+        model.canceller_line(runs, 0.25)
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setattr(model, "measure", measure)
+    assert model.main() == 1
+    assert "OUT leaves 0.65 to 2.5 V" in capsys.readouterr().err
+
+
+def test_canceller_deck_sets_the_code_and_cf():
+    text = model.canceller_body(3, 19, phases() | {"rst_end": 6e-6})
+    assert ".param cfen0=1 cfen1=1 cfen2=1 trim0=1 trim1=1 trim2=0 trim3=0 trim4=1" in text
+    assert "q=0" in text
+    assert "out_on find v(out) at=1.8e-05" in text
+    assert "out_low min v(out) from=6e-06 to=3.3e-05" in text
+
+
 def test_parameters_from_blocks():
     params = model.parameters(frontend_set(), 0.8, {"counts_per_volt": 640.0, "ramp_start_v": 2.249},
-                              {"cmp_offset_v": 1e-4, "cmp_delay_ns": 3.0}, phases())
+                              {"cmp_offset_v": 1e-4, "cmp_delay_ns": 3.0}, phases(), canceller_set(gain=0.25))
     assert [params[f"int_gain_v_per_pc_{g}"] for g in range(4)] == pytest.approx([2.0, 1.0, 0.5, 0.25], rel=1e-6)
     assert params["tft_tau_us"] == pytest.approx(2.8, rel=1e-6)
-    assert params["ft_on_fc"] == pytest.approx(10.0, rel=1e-6)
-    assert params["ft_step_fc"] == pytest.approx(-1.0, rel=1e-6)
+    assert params["ft_on_fc"] == pytest.approx(-300.0, rel=1e-6)
+    assert params["ft_step_fc"] == pytest.approx(19.3, rel=1e-6)
     assert params["ft_net_fc"] == pytest.approx(3.0, rel=1e-6)
     assert [params[f"cds_gain_{c}"] for c in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
     assert [params[f"cds_reset_v_{c}"] for c in range(4)] == pytest.approx([2.2, 2.201, 2.202, 2.203], abs=1e-9)
@@ -93,7 +175,7 @@ def test_parameters_from_blocks():
 def test_parameters_need_a_rising_ramp():
     with pytest.raises(model.BenchError):
         model.parameters(frontend_set(), 0.8, {"counts_per_volt": -640.0, "ramp_start_v": 2.249},
-                         {"cmp_offset_v": 0.0, "cmp_delay_ns": 3.0}, phases())
+                         {"cmp_offset_v": 0.0, "cmp_delay_ns": 3.0}, phases(), canceller_set())
 
 
 def codes(*values):
