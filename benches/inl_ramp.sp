@@ -1,8 +1,8 @@
 bulroic ramp linearity, one sample a count over the 1023 counts of a conversion
 
-* cramp is the ramp-node capacitance the cell is sized for, its MIM plus about 70 fF of
-* comparator input, reset switch and wiring, and vref_cds is the dark VCDS under the ramp's start
-.param cramp=4p ibias=10u tcount=20n vramp0_level=2.25 vref_cds=2.20
+* cramp is the ramp-node capacitance the cell is sized for, its MIM plus the comparator, switch and
+* wiring load below, and vref_cds holds the comparator's far plate
+.param cramp=4p ibias=10u tcount=20n vramp0_level=0.65 vref_cds=2.20
 .param t_release=4u t_edge=3n
 .csparam t_release={t_release}
 .csparam tcount={tcount}
@@ -20,8 +20,14 @@ rrrstb rrstb_s rrstb 100
 xbias avdd 0 ibin ibint ibcds ibramp ibcmp bias
 xdut avdd 0 vramp ibramp rrst rrstb vramp0 ramp
 
-* comparator input and routing, estimated
-ccmp vramp 0 30f
+* comparator stand-in until its cell is drawn: Cb and Ca of 0.4 pF in series onto X, X's own
+* 0.21 pF, and the far plate held at VCDS through 10 kOhm; the channel's routing is 15 fF
+vcds_s vcds_s 0 {vref_cds}
+rcds vcds_s vcds 10k
+xcb vramp x cap_cmim w=16.28u l=16.28u
+xca x vcds cap_cmim w=16.28u l=16.28u
+cx x 0 0.21p
+rx x 0 1e12
 cwire vramp 0 15f
 
 * the other bias outputs into diodes like their blocks' inputs
@@ -39,9 +45,9 @@ save vramp vramp0_s#branch
 set wr_singlescale
 set wr_vecnames
 
-* sink current at the reset level, through the closed reset switch
+* source current at the reset level, through the closed reset switch
 op
-let ramp_current_na = -1e9 * i(vramp0_s)
+let ramp_current_na = 1e9 * i(vramp0_s)
 let mirror_err_pct = 100 * (32e-9 * ramp_current_na / ibias_level - 1)
 print ramp_current_na mirror_err_pct
 

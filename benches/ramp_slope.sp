@@ -1,7 +1,7 @@
 bulroic ramp slope through the bias mirror, counts 100 to 900 of the conversion
 
 vavdd avdd 0 {vdd}
-vvramp0 ramp0_s 0 2.25
+vvramp0 ramp0_s 0 0.65
 rvramp0 ramp0_s ramp0 100
 ibias avdd ibias 10u
 vrrst rrst_s 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
@@ -12,8 +12,14 @@ rrrstb rrstb_s rrstb 100
 xbias avdd 0 ibias ibint ibcds ibramp ibcmp bias
 xramp avdd 0 vramp ibramp rrst rrstb ramp0 ramp
 
-* comparator input and routing, estimated
-ccmp vramp 0 30f
+* comparator stand-in until its cell is drawn: Cb and Ca of 0.4 pF in series onto X, X's own
+* 0.21 pF, and the far plate held at the dark VCDS through 10 kOhm; the channel's routing is 15 fF
+vcds_s vcds_s 0 2.2
+rcds vcds_s vcds 10k
+xcb vramp x cap_cmim w=16.28u l=16.28u
+xca x vcds cap_cmim w=16.28u l=16.28u
+cx x 0 0.21p
+rx x 0 1e12
 cwire vramp 0 15f
 
 * the other bias outputs into diodes like their blocks' inputs
@@ -31,9 +37,9 @@ save vramp
 run
 meas tran early find v(vramp) at=3u
 meas tran late find v(vramp) at=19u
-let counts_per_volt = 800 / (early - late)
+let counts_per_volt = 800 / (late - early)
 * the ramp's line taken back to its release at 1.001 us, pedestal included
-let ramp_start_v = early + (early - late) * 1.999e-6 / 16e-6
+let ramp_start_v = early - (late - early) * 1.999e-6 / 16e-6
 echo "counts_per_volt $&counts_per_volt" > ramp_slope.txt
 print counts_per_volt ramp_start_v
 .endc

@@ -156,31 +156,33 @@ C {lab_pin.sym} 420 1270 0 1 {name=l105 lab=AVDD}
 C {lab_pin.sym} 380 1300 0 0 {name=l106 lab=gp}
 C {lab_pin.sym} 420 1330 0 1 {name=l107 lab=zcds}
 C {lab_pin.sym} 420 1300 0 1 {name=l108 lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1300 0 0 {name=MPCRAMP w=32u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 1 {name=l109 lab=zramp}
-C {lab_pin.sym} 780 1300 0 0 {name=l110 lab=gc}
-C {lab_pin.sym} 820 1330 0 1 {name=l111 lab=IBRAMP}
-C {lab_pin.sym} 820 1300 0 1 {name=l112 lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1300 0 0 {name=MPRAMP_0 w=8u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l113 lab=AVDD}
-C {lab_pin.sym} 1180 1300 0 0 {name=l114 lab=gp}
-C {lab_pin.sym} 1220 1330 0 1 {name=l115 lab=zramp}
-C {lab_pin.sym} 1220 1300 0 1 {name=l116 lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1300 0 0 {name=MPRAMP_1 w=8u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 1 {name=l117 lab=AVDD}
-C {lab_pin.sym} 1580 1300 0 0 {name=l118 lab=gp}
-C {lab_pin.sym} 1620 1330 0 1 {name=l119 lab=zramp}
-C {lab_pin.sym} 1620 1300 0 1 {name=l120 lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MPRAMP_2 w=8u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=AVDD}
-C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=gp}
-C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=zramp}
-C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1560 0 0 {name=MPRAMP_3 w=8u l=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 1 {name=l125 lab=AVDD}
-C {lab_pin.sym} 380 1560 0 0 {name=l126 lab=gp}
-C {lab_pin.sym} 420 1590 0 1 {name=l127 lab=zramp}
-C {lab_pin.sym} 420 1560 0 1 {name=l128 lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MNCRAMP w=24u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l109 lab=IBRAMP}
+C {lab_pin.sym} 780 1300 0 0 {name=l110 lab=IBIAS}
+C {lab_pin.sym} 820 1330 0 1 {name=l111 lab=yramp}
+C {lab_pin.sym} 820 1300 0 1 {name=l112 lab=VSS}
+T {sinks from the ramp's pmos diode, copies the input cascode} 840 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MNRAMP_0 w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=l113 lab=yramp}
+C {lab_pin.sym} 1180 1300 0 0 {name=l114 lab=x0}
+C {lab_pin.sym} 1220 1330 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1220 1300 0 1 {name=l116 lab=VSS}
+T {four input units, 10 ua} 1240 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1300 0 0 {name=MNRAMP_1 w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1270 0 1 {name=l117 lab=yramp}
+C {lab_pin.sym} 1580 1300 0 0 {name=l118 lab=x0}
+C {lab_pin.sym} 1620 1330 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1620 1300 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MNRAMP_2 w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=yramp}
+C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=x0}
+C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1560 0 0 {name=MNRAMP_3 w=4u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 1 {name=l125 lab=yramp}
+C {lab_pin.sym} 380 1560 0 0 {name=l126 lab=x0}
+C {lab_pin.sym} 420 1590 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 420 1560 0 1 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1560 0 0 {name=MPCCMP w=32u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 1 {name=l129 lab=zcmp}
 C {lab_pin.sym} 780 1560 0 0 {name=l130 lab=gc}
