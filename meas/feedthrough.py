@@ -3,7 +3,8 @@
 The OUT step across the gate-on edge of a dark line is referred to the input with the
 charge gain of the same corner and sample, taken from a 0.08 pC line at the best code
 less its dark line. A positive residual means that the canceller took out more charge
-than the gate put in.
+than the gate put in. A 0.78 pC line at the best code takes OUT near full scale for the
+top of its swing.
 """
 
 import math
@@ -18,6 +19,7 @@ from meas.trim_search import SearchError, search
 
 PANEL = Path(__file__).resolve().parent.parent / "benches" / "models" / "panel.spice"
 CHARGE_PC = 0.08
+BRIGHT_PC = 0.78
 CODES = 32
 
 # sample points around the edges, seconds
@@ -124,7 +126,7 @@ class Bench:
     def simulate(self, code, charge_pc):
         key = (code, charge_pc)
         if key not in self.runs:
-            name = f"feedthrough_{'dark' if charge_pc == 0 else 'charge'}_{code:02d}"
+            name = f"feedthrough_{1000 * charge_pc:.0f}fc_{code:02d}"
             path = self.folder / f"{name}.sp"
             log = self.folder / f"{name}.log"
             path.write_text(deck(self.header, self.netlist, code, charge_pc))
@@ -154,8 +156,11 @@ def measure(bench):
     best, steps = search(bench.dark_step, 0, CODES - 1)
     dark = bench.simulate(best, 0.0)
     signal = bench.simulate(best, CHARGE_PC)
+    bright = bench.simulate(best, BRIGHT_PC)
     gain = charge_gain(dark, signal, CHARGE_PC)
     residual_fc = 1000 * steps[best] / gain
+
+    # the bright line takes OUT near full scale, so it bounds the top of the swing only
     runs = [dark, signal]
     return {
         "residual_fc": abs(residual_fc),
@@ -163,7 +168,7 @@ def measure(bench):
         "best_code": best,
         "charge_gain_v_per_pc": gain,
         "out_min_v": min(min(run["on_min"], run["off_min"]) for run in runs),
-        "out_max_v": max(max(run["on_max"], run["off_max"]) for run in runs),
+        "out_max_v": max(max(run["on_max"], run["off_max"]) for run in runs + [bright]),
         "runs": len(bench.runs),
     }, {code: 1000 * step / gain for code, step in steps.items()}
 

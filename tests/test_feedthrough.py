@@ -87,10 +87,20 @@ def test_measure_refers_the_step_to_the_input(zero, code, signed):
 
 
 @pytest.mark.parametrize("dips, lowest", [((0.6, 0.65), 0.6), ((0.65, 0.6), 0.6)])
-def test_swing_is_the_extreme_of_both_runs(dips, lowest):
-    figures, _ = feedthrough.measure(FakeBench(15.3, dips=dips))
+def test_swing_is_the_extreme_of_the_runs(dips, lowest):
+    bench = FakeBench(15.3, dips=dips)
+    figures, _ = feedthrough.measure(bench)
     assert figures["out_min_v"] == pytest.approx(lowest)
-    assert figures["out_max_v"] == pytest.approx(0.7 + 2.0 * feedthrough.CHARGE_PC + 0.05)
+    assert figures["out_max_v"] == pytest.approx(0.7 + 2.0 * feedthrough.BRIGHT_PC + 0.05)
+    assert {charge for _, charge in bench.runs} == {0.0, feedthrough.CHARGE_PC, feedthrough.BRIGHT_PC}
+    assert figures["runs"] == len(bench.runs)
+
+
+def test_bright_line_runs_at_the_best_code():
+    bench = FakeBench(15.3)
+    figures, _ = feedthrough.measure(bench)
+    assert (figures["best_code"], feedthrough.BRIGHT_PC) in bench.runs
+    assert feedthrough.BRIGHT_PC == pytest.approx(0.78)
 
 
 def test_deck_sets_the_trim_bits_lsb_first():
@@ -139,22 +149,35 @@ def test_deck_refuses_a_gate_too_short_to_settle():
         feedthrough.deck("header.spice", "cells.spice", 16, 0.0, dict(PHASES, gate_end=15e-6))
 
 
-class OvershootBench(FakeBench):
-    """A dark line whose gate edge overshoots above the 0.08 pC line's top."""
+class EdgeBench(FakeBench):
+    """One line whose gate edge spikes to peak at OUT, on either edge."""
 
-    def __init__(self, dark_peak):
+    def __init__(self, charge_pc, name, peak):
         super().__init__(15.3)
-        self.dark_peak = dark_peak
+        self.charge_pc, self.name, self.peak = charge_pc, name, peak
 
     def simulate(self, code, charge_pc):
         found = dict(super().simulate(code, charge_pc))
-        if not charge_pc:
-            found["on_max"] = self.dark_peak
+        if charge_pc == self.charge_pc:
+            found[self.name] = self.peak
         self.runs[(code, charge_pc)] = found
         return found
 
 
-@pytest.mark.parametrize("dark_peak, highest", [(1.2, 1.2), (0.8, 0.7 + 2.0 * feedthrough.CHARGE_PC + 0.05)])
-def test_highest_out_from_either_run(dark_peak, highest):
-    figures, _ = feedthrough.measure(OvershootBench(dark_peak))
+BRIGHT_TOP = 0.7 + 2.0 * feedthrough.BRIGHT_PC + 0.05
+
+
+@pytest.mark.parametrize("name", ["on_max", "off_max"])
+@pytest.mark.parametrize("charge_pc, peak, highest", [(0.0, 2.6, 2.6), (0.0, 1.2, BRIGHT_TOP), (0.08, 2.55, 2.55),
+                                                      (0.78, 2.7, 2.7), (0.78, 2.0, BRIGHT_TOP)])
+def test_highest_out_from_any_run(name, charge_pc, peak, highest):
+    figures, _ = feedthrough.measure(EdgeBench(charge_pc, name, peak))
     assert figures["out_max_v"] == pytest.approx(highest)
+
+
+@pytest.mark.parametrize("name", ["on_min", "off_min"])
+def test_lowest_out_leaves_out_the_bright_line(name):
+    figures, _ = feedthrough.measure(EdgeBench(0.78, name, 0.3))
+    assert figures["out_min_v"] == pytest.approx(0.6)
+    figures, _ = feedthrough.measure(EdgeBench(0.0, name, 0.3))
+    assert figures["out_min_v"] == pytest.approx(0.3)
