@@ -5,6 +5,7 @@ bulroic front-end noise, integrator to CDS output, .noise weighted by the CDS re
 
 .param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50
 .csparam cds_period={t_sin_end - t_s1_end}
+.csparam vdd_value={vdd}
 
 vavdd avdd 0 {vdd}
 vrefint refint_s 0 dc {vref_int} ac 0
@@ -29,6 +30,7 @@ vcan can 0 0
 vcanb canb 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
+vcfen cfen 0 0
 
 * open switches get a noiseless dc path
 lint out in 1g
@@ -38,7 +40,7 @@ lcds vcds sum 1g
 iac 0 in dc 0 ac 1
 
 xline in far panel_line
-xint avdd 0 in out out refint ibint rst rstb low low low can canb low low low low high vpos vcal integrator
+xint avdd 0 in out out refint ibint rst rstb cfen cfen cfen can canb low low low low high vpos vcal integrator
 xlpf avdd 0 out vlpf lpf
 xcds avdd 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb high high high cds
 ccmp vcds 0 30f
@@ -64,7 +66,9 @@ noise v(vcds) iac dec 40 100 1g
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 
-* ota white noise through vref, read well above the flicker corner
+* ota white noise through vref, read well above the flicker corner. Every CF bank is on,
+* because vref also drives the plates of idle banks and so has less gain than the OTA's own noise.
+alter vcfen dc = $&vdd_value
 alter vrefint acmag = 1
 noise v(vcds) vrefint lin 2 100k 1meg 1
 setplot noise3

@@ -7,7 +7,9 @@ kT/C1 (C1/C2)^2 at the output.
 
 The OTA's input noise is the sum of the contributions of every MOS device of the
 integrator divided by the gain from the source in series with VREF_INT, so the line and
-the later stages are left out of it. The extracted layout names its devices by number, so
+the later stages are left out of it. That run has every CF bank on, because VREF_INT also
+drives the plates of idle banks, which at CF = 0.5 pF lowers its gain about 7 % below the
+OTA's noise gain. The extracted layout names its devices by number, so
 the switches and their inverters are counted as well. They are static while the line
 integrates and add well under 1 % of the OTA's own noise power.
 """
