@@ -5,7 +5,7 @@
 .include $ROOT/benches/models/panel.spice
 .include $ROOT/build/line_timing.spice
 
-.param vref_int=0.70 vref_cds=2.20 vramp0=2.25 vpos=1.70 vcal=0.50
+.param vref_int=0.70 vref_cds=2.20 vramp0=0.65 vpos=1.70 vcal=0.50
 * the first line starts once the logic has reset and the analog has settled from the
 * operating point, because a rejected step while d_cosim is busy voids the run
 .param t_first=2u t_gap=1u t_period={t_line_end + t_gap}
@@ -44,7 +44,7 @@ breq2 req2 0 v = time >= t_first + 2 * t_period && time < t_first + 3 * t_period
 breq3 req3 0 v = time >= t_first + 3 * t_period ? v(gate) : 0
 
 xchan avdd dvdd 0 ibias in refint refcds ramp0 vpos vcal
-+ rst s1 sin can rrst strobe cfen0 cfen1 cfen2 cdsen0 cdsen1 cdsen2
++ rst s1 sin can rrst az clr strobe cfen0 cfen1 cfen2 cdsen0 cdsen1 cdsen2
 + trim0 trim1 trim2 trim3 trim4 comp channel
 
 * control logic
@@ -67,21 +67,23 @@ ain [rstn_a start_a comp gain1_a gain0_a cdsg1_a cdsg0_a trim4_a trim3_a trim2_a
 .model tologic adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl} rise_delay=10p fall_delay=10p
 
 acontrol [clk_d rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [rst_d s1_d sin_d can_d rrst_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
++ [rst_d s1_d sin_d can_d rrst_d az_d clr_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
 + trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + valid_d ovr_d unr_d] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bulroic_cosim.vvp"]
 
-aout [rst_d s1_d sin_d can_d rrst_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
+* The bridges give their out_undef level at the operating point, before d_cosim's first
+* step, so every phase that is high in reset starts high and the rest start low.
+aouthigh [rst_d s1_d sin_d rrst_d az_d clr_d] [rst s1 sin rrst az clr] fromlogic_high
+aoutlow [can_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
 + trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + valid_d ovr_d unr_d]
-+ [rst s1 sin can rrst strobe cfen2 cfen1 cfen0 cdsen2 cdsen1 cdsen0
-+ trim4 trim3 trim2 trim1 trim0 gate d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr unr] fromlogic
-.model fromlogic dac_bridge out_low=0 out_high={vddl} out_undef={0.5 * vddl} t_rise=100p t_fall=100p
++ [can strobe cfen2 cfen1 cfen0 cdsen2 cdsen1 cdsen0
++ trim4 trim3 trim2 trim1 trim0 gate d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr unr] fromlogic_low
+.model fromlogic_high dac_bridge out_low=0 out_high={vddl} out_undef={vddl} t_rise=100p t_fall=100p
+.model fromlogic_low dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=100p t_fall=100p
 
 * d_cosim gives its outputs only from the first time step, so every switch is open at the
 * operating point. These hold the nodes that are then left floating at their reset levels.
 .ic v(in)={vref_int} v(xchan.sum)={vref_cds} v(xchan.xcds.x)={vref_int}
 
-* analog trip: the ramp crosses the held CDS output
-btrip trip 0 v = v(xchan.vramp) - v(xchan.vcds)

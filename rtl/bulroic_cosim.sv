@@ -1,9 +1,12 @@
 `timescale 1ns / 1ns
 
-// One input and one output vector, because d_cosim maps ports by position.
+// Input and output vectors only, because d_cosim maps ports by position. An output vector
+// wider than 32 bits stalls d_cosim's Icarus bridge at the first time step, so the outputs
+// go out as the switch phases and the rest.
 module bulroic_cosim (
     input  logic [12:0] pins_in,
-    output logic [32:0] pins_out
+    output logic [7:0]  phases_out,
+    output logic [24:0] pins_out
 );
 
     logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, valid, ovr, unr;
@@ -24,6 +27,7 @@ module bulroic_cosim (
         .dout, .valid, .ovr, .unr
     );
 
-    assign pins_out = {rst, s1, sin, can, rrst, az, clr, strobe, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
+    assign phases_out = {rst, s1, sin, can, rrst, az, clr, strobe};
+    assign pins_out = {cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
 
 endmodule

@@ -1,7 +1,7 @@
 * bulroic channel: analog blocks, level shifters and bias, wired as one subcircuit
 
 .subckt channel AVDD DVDD VSS IBIAS IN VREF_INT VREF_CDS VRAMP0 VPOS VCAL
-+ RST S1 SIN CAN RRST STROBE CFEN0 CFEN1 CFEN2 CDSEN0 CDSEN1 CDSEN2
++ RST S1 SIN CAN RRST AZ CLR STROBE CFEN0 CFEN1 CFEN2 CDSEN0 CDSEN1 CDSEN2
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMP
 
 * bias
@@ -13,6 +13,8 @@ xbs1     S1_D     S1     DVDD VSS sg13g2_buf_2
 xbsin    SIN_D    SIN    DVDD VSS sg13g2_buf_2
 xbcan    CAN_D    CAN    DVDD VSS sg13g2_buf_2
 xbrrst   RRST_D   RRST   DVDD VSS sg13g2_buf_2
+xbaz     AZ_D     AZ     DVDD VSS sg13g2_buf_2
+xbclr    CLR_D    CLR    DVDD VSS sg13g2_buf_2
 xbstrobe STROBE_D STROBE DVDD VSS sg13g2_buf_2
 xbcf0    CFEN0_D  CFEN0  DVDD VSS sg13g2_buf_1
 xbcf1    CFEN1_D  CFEN1  DVDD VSS sg13g2_buf_1
@@ -31,6 +33,8 @@ xlss1     AVDD VSS DVDD S1_D     S1_H     S1B_H     ls_up
 xlssin    AVDD VSS DVDD SIN_D    SIN_H    SINB_H    ls_up
 xlscan    AVDD VSS DVDD CAN_D    CAN_H    CANB_H    ls_up
 xlsrrst   AVDD VSS DVDD RRST_D   RRST_H   RRSTB_H   ls_up
+xlsaz     AVDD VSS DVDD AZ_D     AZ_H     AZB_H     ls_up
+xlsclr    AVDD VSS DVDD CLR_D    CLR_H    CLRB_H    ls_up
 xlsstrobe AVDD VSS DVDD STROBE_D CLK_H    CLKB_H    ls_up
 xlscf0    AVDD VSS DVDD CFEN0_D  CFEN0_H  CFEN0B_H  ls_up
 xlscf1    AVDD VSS DVDD CFEN1_D  CFEN1_H  CFEN1B_H  ls_up
@@ -53,7 +57,7 @@ xcds AVDD VSS VLPF VCDS VCDS SUM VREF_CDS IBCDS S1_H S1B_H SIN_H SINB_H
 
 * converter
 xramp AVDD VSS VRAMP IBRAMP RRST_H RRSTB_H VRAMP0 ramp
-xcmp AVDD VSS VCDS VRAMP CLK_H CLKB_H IBCMP DVDD COMP comparator
+xcmp AVDD VSS VCDS VRAMP AZ_H AZB_H CLK_H CLKB_H CLR_H IBCMP DVDD COMP comparator
 
 * estimated routing between blocks
 xwout  OUT   VSS cparasitic c=15f
