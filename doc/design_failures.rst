@@ -224,3 +224,36 @@ before, stopped on "timestep too small" at 35.887 us, again at the idle clear af
 so the change was taken back. The stops follow the idle clear's slow timer ramp into a starved
 inverter, which hands a fast edge to the SR latch while the analog steps are long. The third
 attempt is at that circuit itself rather than its loads.
+
+The third attempt is the comparator that decides at one level: its hold latch is cleared by the
+control's CLR phase after the last strobe, and the idle timer, with its slow ramp into a starved
+inverter, is gone.
+
+Cosim stalled on a 33-bit output vector
+---------------------------------------
+
+With the AZ and CLR phases added, the control's d_cosim output vector grew from 31 to 33 bits, and
+every whole-chain deck stalled at the first time step: a conversion at tt and a single line both
+ran 50 minutes without leaving t = 0. A deck holding only the control, its clock and its bridges
+stalled the same way, and ran 4 us in 0.07 s once one output was dropped to leave 32 bits. The
+cosim wrapper now has two output vectors (the eight switch phases and the 25 other outputs), which
+d_cosim maps in order onto the same bridge list, and the same deck runs in 0.06 s with every phase
+at its count.
+
+Canceller characterised while clipped
+-------------------------------------
+
+The model read the canceller from a dark line at TRIM 0, which needs OUT near 0.10 V while the OTA
+clips near 0.27 V, so its step read 14.9 fC per code against the array's 19.3 fC. It now reads dark
+lines at the chain's trim code and four codes either side at CF = 4 pF, where OUT stays between
+0.674 and 0.743 V at every corner, fits a line, and stops when a run leaves 0.65 to 2.5 V. The step
+(19.99 fC per code at tt, from a characterisation-only run of those decks) agrees with the
+feedthrough bench's residuals within 1 %.
+
+OTA noise read high
+-------------------
+
+VREF_INT also drives the idle CF banks' plates, so its gain to VCDS is below the OTA's noise gain,
+and the OTA noise referred through it read about 7 % high. The noise bench now reads the OTA noise
+with every CF bank on: 5.70 nV/rtHz at ss_hot against 6.13 before (``signoff sim`` of the noise bench
+at ss_hot).
