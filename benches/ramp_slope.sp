@@ -35,12 +35,13 @@ xlcmp3 ibcmp ibcmp 0 0 sg13_hv_nmos w=2u l=4u ng=1
 .control
 save vramp
 run
+meas tran ramp_held_v find v(vramp) at=0.9u
 meas tran early find v(vramp) at=3u
 meas tran late find v(vramp) at=19u
 let counts_per_volt = 800 / (late - early)
 * the ramp's line taken back to its release at 1.001 us, pedestal included
 let ramp_start_v = early - (late - early) * 1.999e-6 / 16e-6
 echo "counts_per_volt $&counts_per_volt" > ramp_slope.txt
-print counts_per_volt ramp_start_v
+print counts_per_volt ramp_start_v ramp_held_v
 .endc
 .end

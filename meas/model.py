@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from meas import channel_model
-from meas.conversion import read_lines
+from meas.conversion import LINES, read_lines
 from meas.feedthrough import SETTLED, BenchError, parse
 from meas.gain_drift import expand
 from meas.line_timing import times
@@ -149,56 +149,11 @@ def deck_body(bench):
     return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
-COMPARATOR_BODY = """
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {vddl}
-ib avdd ib 10u
+RAMP_FIGURES = ["counts_per_volt", "ramp_start_v", "ramp_held_v"]
 
-* 60 strobes at 50 MHz from 200 ns, through a kit buffer and ls_up as in the channel
-vstrobe strobe_s 0 pulse(0 {vddl} 200n 0.1n 0.1n 9.9n 20n 60)
-rstrobe strobe_s strobe 500
-xbuf strobe_d strobe dvdd 0 sg13g2_buf_2
-xls avdd 0 dvdd strobe_d clk clkb ls_up
-
-* INP held where a 0.08 pC line leaves VCDS, INN falls from 1 mV above it by 50 uV a count
-.model ramp_reset sw vt=0.5 vh=0.1 ron=1k roff=1e15
-vreset reset 0 pwl(0 1 195n 1 196n 0)
-vhold hold 0 2.05
-rhold hold inp 10k
-chold inp 0 2p
-cramp inn 0 4p
-vstart start 0 2.051
-sreset start inn reset 0 ramp_reset
-iramp inn 0 pwl(0 0 200n 0 201n 10n)
-xdut avdd 0 inp inn clk clkb ib dvdd outl comparator
-xlogic logic outl dvdd 0 sg13g2_buf_1
-
-.control
-save avdd dvdd inp inn clk strobe outl
-tran 20p 1.4u 0 50p uic
-meas tran vddl_v find v(dvdd) at=100n
-meas tran vdd_v find v(avdd) at=100n
-let half = vdd_v / 2
-let halfl = vddl_v / 2
-
-* the deciding strobe is the last one before COMP rises, the one before it decided low
-meas tran tout when v(outl)=$&halfl rise=1 td=210n
-let high = floor((tout - 200n) / 20n) + 1
-let low = high - 1
-meas tran thigh when v(clk)=$&half rise=$&high td=150n
-meas tran tlow when v(clk)=$&half rise=$&low td=150n
-meas tran nhigh find v(inn) at=$&thigh
-meas tran phigh find v(inp) at=$&thigh
-meas tran nlow find v(inn) at=$&tlow
-meas tran plow find v(inp) at=$&tlow
-meas tran tstrobe when v(strobe)=$&halfl rise=$&high td=150n
-let cmp_offset_v = 0.5 * ((nhigh - phigh) + (nlow - plow))
-let cmp_delay_ns = (tout - tstrobe) * 1e9
-echo "result cmp_offset_v $&cmp_offset_v"
-echo "result cmp_delay_ns $&cmp_delay_ns"
-echo "result cmp_strobes $&high"
-.endc
-"""
+# the comparator's own bench: its trip line against VCDS gives the offset at the stored level
+# (VCDS at 2.2 V, the fifth line) and the slope Ca/Cb
+COMPARATOR_FIGURES = ["trip5_mv", "slope", "delay_ns", "window_errors"]
 
 
 # parameters
@@ -297,10 +252,16 @@ def parameters(frontend, lpf_tau_us, ramp, comparator, phases, canceller):
 
     if not ramp["counts_per_volt"] > 0:
         raise BenchError(f"the ramp gives {ramp['counts_per_volt']:g} counts per volt")
+    if not ramp["ramp_held_v"] > ramp["ramp_start_v"]:
+        raise BenchError(f"the ramp starts at {ramp['ramp_start_v']:g} V, not below its held {ramp['ramp_held_v']:g} V")
+    params["ramp_held_v"] = ramp["ramp_held_v"]
     params["ramp_start_v"] = ramp["ramp_start_v"]
     params["ramp_slope_v_per_count"] = 1 / ramp["counts_per_volt"]
-    params["cmp_offset_v"] = comparator["cmp_offset_v"]
-    params["cmp_delay_ns"] = comparator["cmp_delay_ns"]
+    if comparator["window_errors"] != 0 or not comparator["slope"] > 0:
+        raise BenchError(f"the comparator's trip line is not resolved: {comparator}")
+    params["cmp_offset_v"] = 1e-3 * comparator["trip5_mv"]
+    params["cmp_gain"] = comparator["slope"]
+    params["cmp_delay_ns"] = comparator["delay_ns"]
     return params
 
 
@@ -323,6 +284,7 @@ def records(model, transistor):
         "code_25": quarter,
         "code_75": three_quarters,
         "gain_ratio": round((three_quarters - dark) / (quarter - dark), 4),
+        "net_75": three_quarters - dark,
         "dark_code": dark,
     }
 
@@ -346,10 +308,9 @@ def measure(folder, header, netlist, vddl):
                                   canceller_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
                  for code in CANCELLER_CODES}
     lpf = runner.run("model_lpf", "bulroic model lpf", printed(deck_body("lpf_tau"), ["tau_us"]), ["tau_us"])
-    ramp = runner.run("model_ramp", "bulroic model ramp", printed(deck_body("ramp_slope"), ["counts_per_volt", "ramp_start_v"]),
-                      ["counts_per_volt", "ramp_start_v"])
-    comparator = runner.run("model_comparator", "bulroic model comparator", COMPARATOR_BODY,
-                            ["cmp_offset_v", "cmp_delay_ns"])
+    ramp = runner.run("model_ramp", "bulroic model ramp", printed(deck_body("ramp_slope"), RAMP_FIGURES), RAMP_FIGURES)
+    comparator = runner.run("model_comparator", "bulroic model comparator",
+                            printed(deck_body("comparator"), COMPARATOR_FIGURES), COMPARATOR_FIGURES)
     params = parameters(frontend, lpf["tau_us"], ramp, comparator, phases, canceller)
     channel_model.write_params(Path(folder) / "model_params.txt", params)
 
@@ -358,9 +319,7 @@ def measure(folder, header, netlist, vddl):
     codes = Path(folder) / "conversion.txt"
     codes.unlink(missing_ok=True)
     runner.run("model_conversion", "bulroic model transistor conversion", deck_body("conversion"), [])
-    transistor = read_lines(codes, vddl)
-    if set(transistor) != {"dark", "signal"}:
-        raise BenchError(f"the conversion gave lines {sorted(transistor)}, not dark and signal")
+    transistor = read_lines(codes, vddl, LINES["conversion"])
     return params, records(model, transistor)
 
 

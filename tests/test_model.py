@@ -159,8 +159,7 @@ def test_canceller_deck_sets_the_code_and_cf():
 
 
 def test_parameters_from_blocks():
-    params = model.parameters(frontend_set(), 0.8, {"counts_per_volt": 640.0, "ramp_start_v": 2.249},
-                              {"cmp_offset_v": 1e-4, "cmp_delay_ns": 3.0}, phases(), canceller_set(gain=0.25))
+    params = model.parameters(frontend_set(), 0.8, RAMP, COMPARATOR, phases(), canceller_set(gain=0.25))
     assert [params[f"int_gain_v_per_pc_{g}"] for g in range(4)] == pytest.approx([2.0, 1.0, 0.5, 0.25], rel=1e-6)
     assert params["tft_tau_us"] == pytest.approx(2.8, rel=1e-6)
     assert params["ft_on_fc"] == pytest.approx(-300.0, rel=1e-6)
@@ -169,13 +168,26 @@ def test_parameters_from_blocks():
     assert [params[f"cds_gain_{c}"] for c in range(4)] == pytest.approx([1, 2, 4, 8], rel=1e-9)
     assert [params[f"cds_reset_v_{c}"] for c in range(4)] == pytest.approx([2.2, 2.201, 2.202, 2.203], abs=1e-9)
     assert params["ramp_slope_v_per_count"] == pytest.approx(1.5625e-3, rel=1e-9)
-    assert params["cmp_offset_v"] == 1e-4
+    assert params["ramp_held_v"] == 0.65 and params["ramp_start_v"] == 0.6
+    assert params["cmp_offset_v"] == pytest.approx(1.7e-3)
+    assert params["cmp_gain"] == 1.001 and params["cmp_delay_ns"] == 1.3
 
 
-def test_parameters_need_a_rising_ramp():
+RAMP = {"counts_per_volt": 640.0, "ramp_start_v": 0.6, "ramp_held_v": 0.65}
+COMPARATOR = {"trip5_mv": 1.7, "slope": 1.001, "delay_ns": 1.3, "window_errors": 0}
+
+
+@pytest.mark.parametrize("ramp, comparator", [
+    (dict(RAMP, counts_per_volt=-640.0), COMPARATOR),
+    (dict(RAMP, ramp_start_v=0.7), COMPARATOR),
+    (RAMP, dict(COMPARATOR, window_errors=1)),
+    (RAMP, dict(COMPARATOR, slope=-1.0)),
+])
+def test_parameters_refuse_a_bad_ramp_or_comparator(ramp, comparator):
     with pytest.raises(model.BenchError):
-        model.parameters(frontend_set(), 0.8, {"counts_per_volt": -640.0, "ramp_start_v": 2.249},
-                         {"cmp_offset_v": 0.0, "cmp_delay_ns": 3.0}, phases(), canceller_set())
+        model.parameters(frontend_set(), 0.8, ramp, comparator, phases(), canceller_set())
+
+
 
 
 def codes(*values):
@@ -192,7 +204,7 @@ def test_records_agreement_either_sign():
     assert (low["agreement_lsb"], low["agreement_signed_lsb"]) == (1, -1)
     assert (high["agreement_lsb"], high["agreement_signed_lsb"]) == (3, 3)
     assert low["gain_ratio"] == pytest.approx(3.0, abs=1e-4)
-    assert (low["code_25"], low["code_75"], low["dark_code"]) == (286, 798, 30)
+    assert (low["code_25"], low["code_75"], low["dark_code"], low["net_75"]) == (286, 798, 30, 768)
 
 
 def test_records_reject_out_of_range_model_lines():
