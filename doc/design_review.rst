@@ -110,3 +110,84 @@ Two watch items showed no fault but needed a run. The reset-loop phase margin at
 crossing (ff, wcs passives, -20 C, 3.6 V) is 69.6 degrees on the extracted integrator, and
 ls_up from 1.08 V into 3.6 V falls in 2.83 ns at most over the crossings, against 5 ns. Both come
 from ``make crossings`` and are recorded in Crossing corners.
+
+A reading of the landed design
+------------------------------
+
+The landed channel (schematics, layout script, benches, model, logic and documents) was read again
+as a design review, without simulation, and a review of the comparator change followed. The figures
+below come from ``signoff sim signoff/bulroic.toml BENCH --corner CORNER`` on the schematics of the
+tree that closed each finding, with the integrator extracted, unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR9
+     - The comparator's NMOS and PMOS input pairs hand over inside the conversion range, so
+       mismatch moves the trip level by several LSB between the halves of the range, and the
+       comparator bench had no mismatch.
+     - serious
+     - VCDS and a rising ramp are coupled through two equal arrays of eight 55 fF MIM units onto
+       one node, and an auto-zeroed preamp with one input pair decides at the level stored in AZ.
+       The hold latch is cleared by the control's CLR phase.
+     - The comparator bench converts five VCDS levels from 0.65 to 2.2 V, each after its own
+       auto-zero, and fits the ramp level at the trip. Row comparator_line holds the departure
+       from that line to 0.78 mV in each of eight mismatch samples (0.013 to 0.058 mV at tt), and
+       the model's comparator takes its offset and slope from the same bench.
+   * - DR10
+     - A full-scale line then 0.08 pC at the slow corners on the drawn integrator, where only the
+       whole-chain case at tt was run.
+     - serious
+     - A front-end bench (extracted integrator, LPF and CDS) reads 0.08 pC after a 0.78 pC line
+       and after a dark line.
+     - Row bright_line_residue holds the difference to 1 LSB at every corner: 0.019, 0.134,
+       0.085 and 0.002 LSB at tt, ss_hot, ss_cold and ff_cold. The same deck with the reset phase
+       of the first cut (RST to count 100) read 7.4 LSB at ss_hot, as DR8 predicted.
+   * - DR11
+     - The model's canceller was read from a TRIM 0 line, which clips the OTA, so its step read
+       14.9 fC per code against the array's 19.3 fC.
+     - serious
+     - The model bench reads dark lines at trim codes 12 to 20 at CF = 4 pF, where OUT stays
+       inside 0.65 to 2.5 V, fits a line, and stops when a run leaves that band.
+     - The model bench's tests (band check in both directions, known step). A run of those
+       decks alone gave 19.99 fC per code at tt against 19.95 fC per code from the feedthrough
+       bench's residuals at codes 12 to 16.
+   * - DR12
+     - No planted fault moved a figure of the model, so a model with typed-in values would have
+       passed.
+     - serious
+     - Row model_net_75 holds the model's dark-subtracted 75 % conversion to 768 codes within
+       5 % at tt, and the shorted CDS input unit is planted against it.
+     - The fault cds_unit_on_model, which reruns the model bench at tt (CI).
+   * - DR13
+     - Two conversion mismatch samples stopped on "timestep too small" at the comparator's idle
+       clear.
+     - serious
+     - The idle timer is gone. The control clears the hold latch with CLR, and the decks start
+       with every phase at its reset level from the operating point on.
+     - conversion_mismatch, measured in all four samples in CI.
+   * - DR14
+     - out_swing_high judged only on small lines, ota_noise read through the gain from VREF_INT,
+       the canceller's switched plates over part of the input pair, the bias bench loading 8 of
+       the ramp's 32 input units, and CI over its time.
+     - minor
+     - The feedthrough bench adds a 0.78 pC line, the OTA noise is read with every CF bank on,
+       the bias bench loads all 32 units, and CI is kept within 60 minutes. The integrator's
+       shield goes with the drawing of the other blocks.
+     - Row out_swing_high (2.30 V at tt, 2.475 V at ff_cold against 2.5 V), row ota_noise (5.70
+       nV/rtHz at ss_hot, 6.13 before), the bias rows, and the README's CI time. The shield is
+       listed in signoff/pending.
+   * - DR15
+     - A row on the raw spread of the trip level would fail on the Ca/Cb ratio, which is only a
+       gain term.
+     - serious
+     - The row holds the departure from a best-fit line, and the fitted slope is a gain term of
+       its own (0.3 % in the conversion budget).
+     - Row comparator_slope holds the slope to 0.997 to 1.003 in each of eight samples (0.99966
+       to 1.00119 at tt).
