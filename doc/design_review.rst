@@ -182,7 +182,7 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        shield goes with the drawing of the other blocks.
      - Row out_swing_high (2.30 V at tt, 2.475 V at ff_cold against 2.5 V), row ota_noise (5.70
        nV/rtHz at ss_hot, 6.13 before), the bias rows, and the README's CI time. The shield is
-       listed in signoff/pending.
+       not drawn yet, so the integrator's layout is as before.
    * - DR15
      - A row on the raw spread of the trip level would fail on the Ca/Cb ratio, which is only a
        gain term.
