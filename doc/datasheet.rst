@@ -25,13 +25,22 @@ Design
 Electron collection is assumed. Signal charge leaves the integrator input, so OUT rises from
 VREF_INT (0.70 V) by Q/CF. The LPF passes OUT to the CDS stage, which samples the reset level and
 then gives VCDS = VREF_CDS - (C1/C2) dV, where dV is the change of the LPF output since that sample.
-VCDS therefore falls from VREF_CDS (2.20 V) with the signal. The ramp falls from
-VRAMP0 (2.25 V) by a fixed step per count, and the comparator, strobed on every count, trips when
-VRAMP crosses VCDS. The count at the trip is the code, which is therefore (VRAMP0 - VCDS) / slope.
+VCDS therefore falls from VREF_CDS (2.20 V) with the signal.
+
+The comparator couples VCDS and VRAMP through two equal capacitor arrays, Ca and Cb, onto one node
+X. Its preamp is auto-zeroed while the CDS output sits at its reset level and the ramp is held at
+VRAMP0 (0.65 V), which stores the level of X. After the release the ramp rises by a fixed step per
+count, and the comparator, strobed on every count, trips once the ramp stands
+(Ca/Cb) (VREF_CDS - VCDS) above its held level, where X is back at its stored level. Every trip therefore happens at one
+input level of the preamp, and its offset is stored with that level. At the release the ramp first
+steps about 50 mV below VRAMP0, which gives every line a pedestal of about 32 codes, so a dark line
+never trips at the first strobe. The count at the trip is the code::
+
+    code = pedestal + (Ca/Cb) (VREF_CDS - VCDS) / slope
 
 The conversion gain depends only on capacitor ratios, IBIAS and the clock frequency. It is
-G_cds / CF x f_clk x Cramp / Iramp with Iramp = IBIAS/32, which is 2 V/pC x 640 counts/V =
-1280 codes/pC at CF = 0.5 pF and x1.
+G_cds / CF x Ca/Cb x f_clk x Cramp / Iramp with Iramp = IBIAS/32, which is 2 V/pC x 640 counts/V =
+1280 codes/pC at CF = 0.5 pF and x1 with Ca = Cb.
 
 Blocks
 ------
@@ -66,15 +75,25 @@ capacitance on OUT, VLPF, VCDS and VRAMP (10 to 15 fF each).
        and 4 units, which gives 2, 1, 0.5 or 0.25 pF for x1, x2, x4 and x8.
      - 100 uA, 0.33 mW
    * - ramp
-     - Cascoded NMOS sink whose output unit matches each of 32 input units (2.5/25 um, sized for
-       0.6 % sigma of the ratio), so it sinks IBIAS/32 = 312.5 nA. Cramp is four 0.985 pF MIM
-       units, 3.94 pF net of about 60 fF on the ramp node. The slope is 1.5625 mV per count.
+     - Cascoded PMOS source of IBIAS/32 = 312.5 nA. A mirror of 32 repeated input units and one
+       output unit (3/12 um, sized for 0.52 % sigma of the ratio) sets the current, and
+       low-voltage cascodes have their gates 0.2 V below the units' gate. The source charges
+       Cramp, twelve 0.311 pF MIM units (3.73 pF, and 4.00 pF on OUT at tt with the comparator
+       and wiring), for a slope of 1.5625 mV per count. An NMOS switch holds OUT at VRAMP0 while
+       RRST is high. One of the twelve units is the step capacitor. Its bottom plate is held at
+       VRAMP0 during reset and pulled to VSS at the release, so OUT steps down by
+       VRAMP0 x 0.311 / 4.0 = 50 mV before it rises. The step follows VRAMP0, not AVDD.
      - 30 uA, 0.10 mW
    * - comparator
-     - Preamp with complementary input pairs, an NMOS pair (4/1 um) for 1.1 to 2.3 V and a PMOS
-       pair (8/1 um) in its own well for 0.6 to 1.8 V. A latch is strobed on every count and an
-       SR latch holds each decision for a whole count. An idle clear resets the SR latch about
-       200 ns after the last strobe. The output is shifted down to DVDD.
+     - VCDS drives Ca and VRAMP drives Cb, each eight repeated 55 fF cap_cmim units (440 fF), onto
+       node X (about 935 fF in all). kT/C on X referred to the ramp is about 155 uV at 85 C,
+       under 0.1 LSB (156 uV). The preamp has one NMOS input pair, X against an internal
+       reference vr near 1.58 V, with a PMOS mirror load and a gain of about 35. While AZ is high
+       an NMOS switch closes the preamp output onto X, and a half-size dummy driven by AZB takes
+       back its channel charge. A second stage with diode loads (gain about 4) keeps the
+       StrongARM latch's kickback off the preamp. The latch is strobed on every count and sets a
+       NOR hold latch, which holds COMP high until the control's CLR phase clears it. An
+       inverter on DVDD gives COMP.
      - 60 uA, 0.20 mW
    * - ls_up
      - Shifter from DVDD to AVDD for every switch phase, with pull-downs six times as strong as
@@ -82,16 +101,89 @@ capacitance on OUT, VLPF, VCDS and VRAMP (10 to 15 fF each).
      - edges only
    * - bias
      - IBIAS (10 uA) into cascoded mirrors of 2.5 uA units, with one 10 uA output for each of
-       the integrator, CDS, ramp and comparator. No block is self-biased.
+       the integrator, CDS, ramp and comparator. The ramp's output is a cascoded NMOS sink,
+       which takes the current of the ramp's PMOS input mirror. No block is self-biased.
      - 0.03 mW
    * - logic
      - Conversion control in sg13g2_stdcell, with kit buffers driving the shifters.
      - 0.10 mW (0.071 mW routed, at typical over one line, logic_flow bench of the CI run of
-       commit b04a9c1)
+       commit b04a9c1, on the control before AZ and CLR were added)
 
 The budgets add to 1.42 mW against the specification's limit of 3.0 mW at typical. The noise
 budget at Cdet = 50 pF and 27 C is about 2000 e- rms, led by the integrator OTA's white noise
 (1550 e-) and the line resistance (1000 e-).
+
+The comparator and ramp were redesigned after the CI run that the electrical characteristics
+come from. Their block figures below are from ``signoff sim signoff/bulroic.toml BENCH --corner
+CORNER`` runs on this revision, with the ramp and comparator as schematics and the bench named in
+the last column. The comparator bench converts five lines on one comparator, with VCDS held at
+0.65, 1.0, 1.4, 1.8 and 2.2 V, each after its own auto-zero, and resolves the ramp level at each
+trip to 0.1 mV. The trip, taken as the ramp's rise above its held level, follows
+(Ca/Cb) (VCDS at auto-zero - VCDS) plus an offset of 0.3 to 3.4 mV in these runs.
+
+.. list-table:: Comparator and ramp, block runs of this revision
+   :header-rows: 1
+   :widths: 38 28 14 20
+
+   * - Figure
+     - Result
+     - Limit
+     - Bench and corner
+   * - Trip level against VCDS, largest departure from the best-fit line
+     - 0.029 mV (tt), 0.044 mV (ss_hot), 0.032 mV (ss_cold), 0.041 mV (ff_cold)
+     - 0.78 mV
+     - comparator, each corner
+   * - The same, eight mismatch samples
+     - 0.013 to 0.058 mV
+     - 0.78 mV
+     - comparator, tt
+   * - Slope of that line (Ca/Cb), eight mismatch samples
+     - 0.99966 to 1.00119
+     - 0.997 to 1.003
+     - comparator, tt
+   * - Strobe to COMP delay
+     - 0.88 to 2.21 ns
+     - 20 ns
+     - comparator, each corner
+   * - Comparator supply while strobed, the 10 uA of IB included
+     - 30.7 to 32.0 uA
+     - 60 uA
+     - comparator, each corner
+   * - Hold latch set early, lost before the clear or left after it
+     - 0
+     - 0
+     - comparator, each corner
+   * - Comparator load on VRAMP during the conversion
+     - 220 to 266 fF
+     -
+     - comparator, each corner
+   * - Ramp INL, 10 to 90 % of its span, best-fit line
+     - 0.00012 to 0.00019 % FS
+     - 0.25 % FS
+     - inl_ramp, each corner
+   * - Ramp slope
+     - 1.5617 mV per count
+     -
+     - ramp benches, tt
+   * - Pedestal step at the release
+     - 50.2 to 51.0 mV (about 32 codes at tt, 29 to 36 over the corners)
+     -
+     - inl_ramp, each corner
+   * - Ramp supply current
+     - 10.3 uA
+     -
+     - ramp benches
+   * - Conversion gain from the block benches
+     - 1280.4 to 1283.1 codes/pC
+     - 1216 to 1344 codes/pC
+     - gain_drift, each corner
+   * - Drift of that gain from its 27 C, 3.3 V value
+     - 0.034 % or less
+     - 2 %
+     - gain_drift, each corner
+
+The pedestal in codes moves with the MIM corner, because the step is a capacitor ratio while the
+slope follows the absolute value of Cramp.
 
 Pins
 ----
@@ -117,7 +209,7 @@ Pins
      - CDS reference level, 2.20 V
    * - VRAMP0
      - analog
-     - Ramp start level, 2.25 V
+     - Ramp reset level, 0.65 V. It sinks the ramp's 312.5 nA while RRST is high.
    * - VPOS, VCAL
      - analog
      - Canceller drive levels, 1.70 V and 0.50 V
@@ -251,11 +343,12 @@ testbenches take their phase times from the same parameters.
    * - reset
      - 0 to 300
      - RST closes the integrator reset and the line settles to VREF_INT. The CDS stage is in unity
-       feedback (S1) and the ramp is held at VRAMP0 (RRST).
+       feedback (S1), the ramp is held at VRAMP0 (RRST) and the comparator is auto-zeroed (AZ).
    * - sample
      - 300 to 500
-     - RST is released and the LPF settles. S1 opens at count 500 and the CDS holds the reset
-       level.
+     - RST is released and the LPF settles. AZ falls at count 480, while the CDS output still
+       sits at its reset level, and the comparator stores the level of X. S1 opens at count 500
+       and the CDS holds the reset level.
    * - gate
      - 500 to 1300
      - GATE is high for 16 us (5.7 time constants of the 4 MOhm TFT into 0.7 pF) and CAN moves
@@ -266,21 +359,24 @@ testbenches take their phase times from the same parameters.
        VCDS is held.
    * - conversion
      - 1650 to 2700
-     - RRST releases the ramp at count 1650 and STROBE runs once per count until the code is
-       captured or 1024 strobes have passed.
+     - RRST releases the ramp and CLR falls at count 1650. STROBE runs once per count until the
+       code is captured or 1024 strobes have passed, and CLR rises again at the capture.
 
-The reset phase is 300 counts so that a full-scale line leaves less than 1 LSB of residue in the
-next line at the slow corner.
+AZ and CLR are high while the sequencer is idle. CLR is high whenever no strobe can come, so the
+comparator's hold latch is cleared before every conversion and after its capture. The reset phase
+is 300 counts so that a full-scale line leaves less than 1 LSB of residue in the next line at the
+slow corner.
 
 Coded range
 -----------
 
 At CF = 0.5 pF and x1 one code is 0.78 fC (4880 e-), and 0.08 pC reads 102 codes above the dark
-level. VCDS of a dark line sits 50 mV below VRAMP0, so the dark level is about 32 codes and the
-coded range ends near 0.77 pC, short of the 0.8 pC full scale of the integrator. A line that has not
-tripped the comparator by the 1024th strobe reads 1023 with OVR set. A comparator that has already
-tripped at the first strobe (a charge of the wrong sign) reads 0 with UNR set, so that a saturated
-pixel never reads dark.
+level. The pedestal step puts the dark level near 32 codes, with the comparator's offset on top,
+so the coded range ends near 0.77 pC, short of the 0.8 pC full scale of the integrator. In a
+``signoff sim`` run of the conversion bench at tt on this revision, the whole chain read 36 for the
+dark line and 139 for 0.08 pC, a net code of 103. A line that has not tripped the comparator by the
+1024th strobe reads 1023 with OVR set. A comparator that has already tripped at the first strobe (a
+charge of the wrong sign) reads 0 with UNR set, so that a saturated pixel never reads dark.
 
 Feedthrough canceller
 ---------------------
@@ -332,8 +428,8 @@ A real-number SystemVerilog model of the analog chain runs with the RTL of the c
 It carries the records that are too long for transistor simulation in CI: the conversions at 25
 and 75 % of full scale, their gain ratio and the dark offset. Every parameter of the model comes
 from transistor simulations of the blocks at the corner of the run, namely the front end
-(integrator, LPF and CDS with the panel line) at each GAIN and CDSG and at two trim codes, the LPF
-alone, the ramp and one comparator slice.
+(integrator, LPF and CDS with the panel line) at each GAIN and CDSG, dark lines at nine trim codes
+for the canceller, the LPF alone, the ramp slope bench and the comparator bench.
 
 The integrator output is::
 
@@ -346,12 +442,17 @@ ft_net at the gate-off edge. VLPF follows OUT with the time constant tau_lpf. Th
 
     VCDS = V_reset[CDSG] - G[CDSG] (VLPF - VLPF at the fall of S1)
 
-and is held once SIN falls. After the ramp's release the ramp is::
+and is held once SIN falls. The ramp is held at V_held while RRST is high, and after its release
+it is::
 
-    VRAMP = V_start - slope (t - t_release) / 20 ns
+    VRAMP = V_start + slope (t - t_release) / 20 ns
 
-and at each strobe the comparator decides VRAMP < VCDS + offset, which COMP shows after the
-comparator delay.
+The step from V_held down to V_start is the pedestal. The comparator stores VCDS and VRAMP as
+VCDS_az and VRAMP_az when AZ falls. At each strobe while CLR is low it sets its hold latch if::
+
+    VRAMP - VRAMP_az >= offset + gain_cmp (VCDS_az - VCDS)
+
+and COMP shows the hold latch after the comparator delay until CLR clears it.
 
 .. list-table:: Model parameters
    :header-rows: 1
@@ -368,7 +469,8 @@ comparator delay.
      - front end, OUT while GATE is high
    * - ft_on_fc, ft_step_fc
      - ft_on, ft_step
-     - front end, dark lines at TRIM 0 and 16, OUT step at the gate-on edge referred through A[0]
+     - front end at CF = 4 pF, dark lines at TRIM 12 to 20, a line fit of the OUT step 8 us after
+       the gate-on edge against the code, referred through A[3]
    * - ft_net_fc
      - ft_net
      - front end, dark line, OUT at the end of the line
@@ -378,53 +480,76 @@ comparator delay.
    * - cds_gain_0 to _3, cds_reset_v_0 to _3
      - G[CDSG], V_reset[CDSG]
      - front end at each CDSG
-   * - ramp_start_v, ramp_slope_v_per_count
-     - V_start, slope
-     - ramp
-   * - cmp_offset_v, cmp_delay_ns
-     - offset, delay
-     - comparator slice
+   * - ramp_held_v, ramp_start_v, ramp_slope_v_per_count
+     - V_held, V_start, slope
+     - ramp slope bench, the held level during reset and the line over counts 100 to 900 taken
+       back to the release
+   * - cmp_offset_v, cmp_gain, cmp_delay_ns
+     - offset, gain_cmp, delay
+     - comparator bench, the trip at VCDS = 2.2 V (the stored level), the slope of the trip line
+       and the strobe to COMP delay
+
+The canceller runs are at CF = 4 pF, where OUT stays inside 0.65 to 2.5 V at every one of the
+nine codes, and the model bench stops if a run leaves that band, because a clipped step would
+bias the fit.
 
 The model is compared with a whole-chain transistor conversion on the dark-subtracted code of
-0.08 pC, which must agree within 2 LSB at every corner. That figure and the model's records are
-rows of the electrical characteristics. The model runs a line in about 0.25 s in Icarus.
+0.08 pC, which must agree within 2 LSB at every corner. The model bench also prints net_75, the
+dark-subtracted conversion of 75 % of full scale, which the row model_net_75 holds to 768 codes
+within 5 % at tt. A shorted unit of the CDS input capacitor C1 is planted against that row, so a
+fault in a block that sets a parameter must move a figure of the model. These figures and the
+model's records are rows of the electrical characteristics. The model runs a line in about 0.25 s
+in Icarus.
 
 The model bench runs the blocks and the whole-chain conversion at the corner of its run. Its
-parameters at tt, from the model bench that ``make model-sweep`` ran at tt on commit 83d4a80
-(extracted integrator, the other blocks as schematics), are:
+parameters at tt are given below with their runs. The front-end figures are from the model bench
+that ``make model-sweep`` ran at tt on commit 83d4a80 (extracted integrator, the other blocks as
+schematics), and the integrator, LPF and CDS have not changed since. The ramp and comparator
+parameters of the present design come from the next CI run of the model bench.
 
 .. list-table:: Model parameters at tt
    :header-rows: 1
+   :widths: 26 44 30
 
    * - Parameter
      - Value
+     - Run
    * - A[0], A[1], A[2], A[3]
      - 2.0086, 1.0003, 0.4992, 0.2494 V/pC
+     - model bench, commit 83d4a80
    * - tau_tft
      - 2.878 us
-   * - ft_on, ft_step, ft_net
-     - -215.3 fC, 14.87 fC per code, 0.05 fC
+     - model bench, commit 83d4a80
+   * - ft_on, ft_step
+     - -291.9 fC, 19.99 fC per code
+     - the nine canceller decks alone, this revision
+   * - ft_net
+     - 0.05 fC
+     - model bench, commit 83d4a80
    * - tau_lpf
      - 0.807 us
+     - model bench, commit 83d4a80
    * - G[0] to G[3]
      - 1.0001, 2.0000, 3.9995, 7.9971
+     - model bench, commit 83d4a80
    * - V_reset[0] to V_reset[3]
      - 2.1986, 2.1972, 2.1942, 2.1882 V
-   * - V_start, slope
-     - 2.2492 V, 1.5627 mV per count
-   * - offset, delay
-     - 4.5 uV, 2.71 ns
+     - model bench, commit 83d4a80
+   * - V_held, V_start, slope, offset, gain_cmp, delay
+     - from the next CI run
+     -
 
-ft_on is read 2 us after the gate-on edge, while the panel's gate driver is still settling, so it is
-larger than the settled residual that the feedthrough row judges.
+ft_on is the line's value at code 0, extrapolated from codes 12 to 20, and is not the residual of a
+line run at TRIM 0.
 
 Full-range records
 ~~~~~~~~~~~~~~~~~~
 
 ``make model-sweep`` runs the model over 0 to 0.8 pC in 41 steps at every GAIN, with CDS x1 and
-TRIM 16, from the parameters above. It writes the transfer curve to build/model/sweep.csv and its
-INL over 10 to 90 % of each gain's coded range to build/model/sweep_inl.txt. The run on commit
-83d4a80 gave:
+TRIM 16, from the parameters of the model bench at tt. It writes the transfer curve to
+build/model/sweep.csv and its INL over 10 to 90 % of each gain's coded range to
+build/model/sweep_inl.txt. The run on commit 83d4a80, with the earlier falling ramp and
+comparator, gave the figures below. The figures of the present design come from the next sweep.
 
 .. list-table:: Model sweep at tt
    :header-rows: 1
@@ -450,22 +575,23 @@ INL over 10 to 90 % of each gain's coded range to build/model/sweep_inl.txt. The
      - 158.8
      - 0.050
 
-At GAIN 0 the 0.78 pC line reads 1023 with OVR and 0.76 pC reads 1005. The model's blocks are
-linear, so its INL is the quantisation of the code alone. The nonlinearity of the transistors is
+In that run the 0.78 pC line at GAIN 0 read 1023 with OVR and 0.76 pC read 1005. The model's blocks
+are linear, so its INL is the quantisation of the code alone. The nonlinearity of the transistors is
 given by the INL rows at the CDS output and on the ramp.
 
 Conversion control
 ------------------
 
 The conversion control is synthesisable SystemVerilog in sg13g2_stdcell. A line sequencer counts the
-50 MHz clock from START and drives RST, S1, SIN, CAN, RRST and GATE from registered compares against
-the count table above. STROBE is the count clock gated to the conversion by the library's clock gate
-(sg13g2_lgcp_1), so it stops at the capture and never runs outside the conversion phase. COMP is
-synchronised by two flip-flops. The line counter also numbers the strobes, and the capture removes
-the synchroniser's latency, so a trip at the k-th strobe after the ramp's release reads k - 1. The
-captured count is converted to Gray code (b xor b >> 1) on DOUT and VALID is set, and the count
-stops at 1023 with OVR as described under Coded range. VALID, OVR and UNR are cleared when the next
-line starts. A START during a line is ignored, and RST_N returns every register to idle at once.
+50 MHz clock from START and drives RST, AZ, S1, SIN, CAN, RRST and GATE from registered compares
+against the count table above. STROBE is the count clock gated to the conversion by the library's
+clock gate (sg13g2_lgcp_1), so it stops at the capture and never runs outside the conversion phase.
+CLR is the inverse of that gate's enable. COMP is synchronised by two flip-flops. The line counter
+also numbers the strobes, and the capture removes the synchroniser's latency, so a trip at the k-th
+strobe after the ramp's release reads k - 1. The captured count is converted to Gray code
+(b xor b >> 1) on DOUT and VALID is set, and the count stops at 1023 with OVR as described under
+Coded range. VALID, OVR and UNR are cleared when the next line starts. A START during a line is
+ignored, and RST_N returns every register to idle at once.
 
 Registers that load rarely take the clock through their own clock gates, whose enables are their
 load conditions. Every gate but STROBE's is also open while RST_N is low.
@@ -484,7 +610,7 @@ load conditions. Every gate but STROBE's is also open while RST_N is low.
      - 8
      - gated, on a carry out of the low nibble or at the line's end
    * - running and phase outputs
-     - 6
+     - 7
      - gated, when any of them changes
    * - COMP synchroniser
      - 2
@@ -501,18 +627,23 @@ load conditions. Every gate but STROBE's is also open while RST_N is low.
 
 In the whole-chain testbenches the RTL runs in ngspice's d_cosim under Icarus Verilog, with the
 kit's cell models for the clock gates, and only STROBE crosses from the 50 MHz domain into the
-analog, during the conversion phase. The control has a self-checking testbench around the
-real-number model (450 checks of sequencing, both range ends, every GAIN, CDSG and TRIM decode, a
-START during a line and a reset in the middle of one) and a reset test in Icarus that fails on any
-unknown output.
+analog, during the conversion phase. AZ and CLR reach the analog through a kit buffer and ls_up
+like the other phases. The cosim wrapper has two output vectors, the eight switch phases and the
+other 25 outputs, because d_cosim's Icarus bridge stalls on an output vector wider than 32 bits.
+The bridges start every phase at its reset level at the operating point, before d_cosim's first
+step. The control has a self-checking testbench around the real-number model (sequencing of every
+phase including AZ and CLR, both range ends, every GAIN, CDSG and TRIM decode, a START during a
+line and a reset in the middle of one) and a reset test in Icarus that fails on any unknown
+output.
 
 flow/logic_flow.py takes the control through the kit's stock OpenROAD flow on sg13g2_stdcell with
 a 50 MHz clock, CORNERS of slow and fast, and a 5 % derate in the SDC. It times each corner with
 that corner's Liberty alone loaded, and reports the routing violations and the worst setup and
 hold slack. It then simulates one line of the routed netlist in Icarus and reads that activity into
 OpenSTA's report_power at typical, 1.2 V. This power is the logic's share in the channel's power
-row. The routed control has 42 flip-flops and 7 clock gates, and in the CI run of commit b04a9c1
-it drew 0.071 mW at typical over one line, against its budget of 0.1 mW.
+row. In the CI run of commit b04a9c1, before AZ and CLR were added, the routed control had 42
+flip-flops and 7 clock gates and drew 0.071 mW at typical over one line, against its budget of
+0.1 mW. The figures of the present control come from the next CI run.
 
 Electrical characteristics
 --------------------------
@@ -558,13 +689,20 @@ Noise is an estimate from .noise weighted by the CDS response, because ngspice h
 noise analysis. It covers the integrator through the CDS output and leaves out comparator and
 quantization noise.
 
+The table below is from the CI run of commit b04a9c1, on the earlier design with its falling ramp,
+complementary-pair comparator and a control without AZ and CLR. Its rows of the ramp, comparator,
+bias, conversion gain, whole-chain conversion, range ends, power, model and logic describe that
+design, and the row comparator_trip has since given way to comparator_line and comparator_slope.
+The figures of these rows on the present design come from the next CI run. Block figures of the
+present comparator and ramp are given under Blocks.
+
 .. include:: characteristics.rst
 
 Unmet rows
 ----------
 
 One row stands in the pending list of the sign-off configuration. Every other row was met in the
-CI run of commit b04a9c1.
+CI run of commit b04a9c1, on the earlier design.
 
 .. list-table::
    :header-rows: 1
@@ -575,12 +713,14 @@ CI run of commit b04a9c1.
      - Best figure and state
    * - ``conversion_mismatch``
      - 94 to 110 codes
-     - Samples 1 and 3 at tt read net codes of 104 and 103. Samples 2 and 4 stopped on
-       "timestep too small" at a comparator edge (at the idle clear after the dark line, and at
-       the signal line's first strobe) and gave no value. All four samples were met in the CI run
-       of commit 75261ef, before CF0 was drawn 1 % smaller. Two attempts are recorded in the design
-       failure notes, and the second, wire loads on the comparator's latch and clear nodes, was
-       taken back because it stopped the ff_cold conversion instead.
+     - In the CI run of commit b04a9c1, on the earlier comparator, samples 1 and 3 at tt read
+       net codes of 104 and 103. Samples 2 and 4 stopped on "timestep too small" at a comparator
+       edge (at the idle clear after the dark line, and at the signal line's first strobe) and
+       gave no value. All four samples were met in the CI run of commit 75261ef, before CF0 was
+       drawn 1 % smaller. The attempts are recorded in Design failures, section "Conversion
+       mismatch samples stopped on a time step". The present comparator has no idle timer,
+       because the control's CLR phase clears its hold latch, and the row's figure on it comes
+       from the next CI run.
 
 The stretch row for noise (1500 e- rms) is missed, at 1870 e- rms at tt and 2154 e- rms at ss_hot
 (.noise estimate on the extracted integrator with the other blocks as schematics, CI run of
@@ -596,7 +736,8 @@ characteristics, and the transfer curve from a sweep of the real-number model.
    :width: 80%
 
    Transfer of the real-number model at each GAIN, CDS x1, with the parameters that the model
-   testbench derives from block simulations at tt (``make model-sweep``, outside CI). Model.
+   testbench derives from block simulations at tt (``make model-sweep`` on commit 83d4a80, outside
+   CI, with the earlier ramp and comparator). Model.
 
 .. figure:: inl_cds.png
    :width: 80%
@@ -607,8 +748,8 @@ characteristics, and the transfer curve from a sweep of the real-number model.
 .. figure:: inl_ramp.png
    :width: 80%
 
-   Ramp INL against the best-fit line over 10 to 90 % of its span, at each corner of the |run|.
-   Schematic.
+   Ramp INL against the best-fit line over 10 to 90 % of its span, at each corner of the |run|,
+   on the earlier falling ramp. Schematic.
 
 .. figure:: noise.png
    :width: 80%
