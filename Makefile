@@ -27,15 +27,13 @@ build/xschem/%.spice: xschem/%.sch
 rtl: build/rtl/bulroic_cosim.vvp
 
 # d_cosim reports an error, which voids the run, whenever SPICE steps back by more than one
-# simulator tick. The kit's cell models would set that tick to 10 ps, so the cosim build takes
-# them at 1 ns, the precision of the RTL.
-build/rtl/bulroic_cosim.vvp: $(RTL) rtl/bulroic_cosim.sv build/rtl/cells_1ns.v
-	@mkdir -p $(@D)
-	iverilog -g2012 -s bulroic_cosim -o $@ $^
-
-build/rtl/cells_1ns.v: $(CELL_SIM)
-	@mkdir -p $(@D)
-	sed -E 's|^`timescale .*|`timescale 1ns / 1ns|' $^ > $@
+# simulator tick. The kit's cell models would set that tick to 10 ps, and at 1 ns a step back
+# of 1.5 ns at the first strobes still voided lines, so the cosim build takes the control and
+# the cells at a 10 ns tick, half the 50 MHz period, which holds every edge of the control.
+build/rtl/bulroic_cosim.vvp: $(RTL) rtl/bulroic_cosim.sv $(CELL_SIM)
+	@mkdir -p $(@D)/tick
+	for source in $^; do sed -E 's|^`timescale .*|`timescale 10ns / 10ns|' $$source > $(@D)/tick/$$(basename $$source); done
+	iverilog -g2012 -s bulroic_cosim -o $@ $(addprefix $(@D)/tick/,$(notdir $^))
 
 build/rtl/range_ends.vvp: $(RTL) tests/rtl/range_ends_tb.sv
 	@mkdir -p $(@D)

@@ -6,9 +6,10 @@
 .include $ROOT/build/line_timing.spice
 
 .param vref_int=0.70 vref_cds=2.20 vramp0=0.65 vpos=1.70 vcal=0.50
-* the first line starts once the logic has reset and the analog has settled from the
-* operating point, because a rejected step while d_cosim is busy voids the run
-.param t_first=2u t_gap=1u t_period={t_line_end + t_gap}
+* The decks start from zero (uic), because the operating point does not converge with the
+* comparator's auto-zero loop at ff_cold. The first line starts once the bias and the analog have
+* settled, and every latch is defined by the phases' reset levels from the first step on.
+.param t_first=5u t_gap=1u t_period={t_line_end + t_gap}
 .param q0=0 q1=0 q2=0 q3=0
 .param gain1=0 gain0=0 cdsg1=0 cdsg0=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
@@ -83,7 +84,6 @@ aoutlow [can_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
 .model fromlogic_high dac_bridge out_low=0 out_high={vddl} out_undef={vddl} t_rise=100p t_fall=100p
 .model fromlogic_low dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=100p t_fall=100p
 
-* d_cosim gives its outputs only from the first time step, so every switch is open at the
-* operating point. These hold the nodes that are then left floating at their reset levels.
+* nodes that the reset switches hold, at their reset levels from the start
 .ic v(in)={vref_int} v(xchan.sum)={vref_cds} v(xchan.xcds.x)={vref_int}
 

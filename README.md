@@ -14,6 +14,11 @@ the result with a single-slope ramp into a 10-bit Gray code. The analog runs fro
                                                                             [logic] sequencer, Gray counter -- DOUT[9:0]
 ```
 
+The comparator couples VCDS and the rising ramp through two equal capacitor arrays (Ca, Cb) onto
+one node and decides with an auto-zeroed single-pair preamp at the level stored while the CDS
+output sits at its reset level, so every trip is taken at one input level. The conversion gain is
+G_cds / CF x Ca / Cb x f_clk x Cramp / Iramp, 1280 codes/pC at CF = 0.5 pF and x1.
+
 The integrator is drawn (layout/integrator.py places the kit's PCells and draws its wires) and is
 simulated from its extracted layout in every bench. The other blocks are simulated from their
 schematics with estimated wire loads.
@@ -112,7 +117,7 @@ run:
 | IN | analog | integrator input, to the TFT data line |
 | IBIAS | analog | 10 uA bias current into the channel |
 | VREF_INT, VREF_CDS | analog | integrator (0.70 V) and CDS (2.20 V) reference levels |
-| VRAMP0 | analog | ramp start level (2.25 V) |
+| VRAMP0 | analog | ramp reset level (0.65 V), which sinks the ramp's 312.5 nA during reset |
 | VPOS, VCAL | analog | canceller drive levels (1.70 V, 0.50 V) |
 | AVDD, DVDD, VSS | supply | 3.3 V analog, 1.2 V logic, common ground |
 | CLK, RST_N, START | logic in | 50 MHz count clock, asynchronous reset, line request |
@@ -120,9 +125,10 @@ run:
 | GATE | logic out | TFT gate request to the panel's gate driver |
 | DOUT[9:0], VALID, OVR, UNR | logic out | Gray code, code valid, over range, under range |
 
-The line takes 2700 counts of the 50 MHz clock from START: reset to count 300, the CDS samples
-the reset level at 500, the gate is on from 500 to 1300, the CDS input opens at 1650 and the ramp
-runs from 1650. The count table is the set of parameters of rtl/bulroic_ctrl.sv, and the benches
+The line takes 2700 counts of the 50 MHz clock from START: reset to count 300, the comparator is
+auto-zeroed to count 480, the CDS samples the reset level at 500, the gate is on from 500 to 1300,
+the CDS input opens at 1650 and the ramp runs from 1650. The comparator's hold latch is cleared
+(CLR) whenever no strobe can come, before the ramp's release and from the capture on. The count table is the set of parameters of rtl/bulroic_ctrl.sv, and the benches
 take their phase times from it.
 
 ## Coded range
@@ -132,6 +138,11 @@ dark level and one code is 0.78 fC. The dark level sits about 32 codes up the ra
 range ends near 0.77 pC, not at the 0.8 pC full scale of the integrator. A line that does not trip
 by count 1023 reads 1023 with OVR set, and a comparator that has already tripped when the ramp
 starts (a charge of the wrong sign) reads 0 with UNR set.
+
+Lines up to twice full scale and of either sign are simulated on transistors at tt (rows
+range_over_* and range_under_*). The one-line bench converts any charge and prints its code and
+flags, and the analog trip time where COMP rises before VALID:
+`signoff sim signoff/bulroic.toml line --corner tt --at q=1.2p`.
 
 ## Commands
 
