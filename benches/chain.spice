@@ -6,10 +6,9 @@
 .include $ROOT/build/line_timing.spice
 
 .param vref_int=0.70 vref_cds=2.20 vramp0=0.65 vpos=1.70 vcal=0.50
-* The decks start from zero (uic), because the operating point does not converge with the
-* comparator's auto-zero loop at ff_cold. The first line starts once the bias and the analog have
-* settled, and every latch is defined by the phases' reset levels from the first step on.
-.param t_first=5u t_gap=1u t_period={t_line_end + t_gap}
+* the first line starts once the logic has reset and the analog has settled from the
+* operating point, because a rejected step while d_cosim is busy voids the run
+.param t_first=2u t_gap=1u t_period={t_line_end + t_gap}
 .param q0=0 q1=0 q2=0 q3=0
 .param gain1=0 gain0=0 cdsg1=0 cdsg0=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0

@@ -15,7 +15,7 @@ bpdvdd pdvdd 0 v = -i(vdvdd) * {vddl} * 1000 + {logic_mw}
 
 .control
 save pavdd pdvdd
-tran 20n $&t_to uic
+tran 20n $&t_to
 meas tran avdd_mw avg v(pavdd) from=$&t_from to=$&t_to
 meas tran dvdd_mw avg v(pdvdd) from=$&t_from to=$&t_to
 let channel_mw = avdd_mw + dvdd_mw

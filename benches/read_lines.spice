@@ -13,7 +13,7 @@ cdone done 0 10p
 save in xchan.out xchan.vlpf xchan.vcds xchan.vramp valid done ovr unr rrst
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 comp gate
 stop when v(done) > 0.5
-tran 20n $&t_stop uic
+tran 20n $&t_stop
 let line = 1
 while line <= nlines
   meas tran release when v(rrst)=0.5 fall=$&line
