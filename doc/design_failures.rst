@@ -257,3 +257,16 @@ VREF_INT also drives the idle CF banks' plates, so its gain to VCDS is below the
 and the OTA noise referred through it read about 7 % high. The noise bench now reads the OTA noise
 with every CF bank on: 5.70 nV/rtHz at ss_hot against 6.13 before (``signoff sim`` of the noise bench
 at ss_hot).
+
+Operating point at ff_cold with the auto-zeroed comparator
+----------------------------------------------------------
+
+With the new comparator the whole-chain decks' operating point no longer converges at ff_cold,
+and the transient fallback stops on "timestep too small" at t = 0 (``signoff sim`` of the
+conversion at ff_cold). The comparator alone converges there with AZ and CLR high, and the chain
+without the comparator converges too, so the failure lies in the combination. Neither node sets
+on the comparator's internal nodes, a lower gmin, nor the old bridge levels cleared it. Starting
+the decks from zero (uic) ran past t = 0 at every corner, but the lines then ran several times
+slower after the ramp's release and the CI run of commit 8bc080c asserted VALID on no line at tt,
+ff_cold or in a mismatch sample, so the decks start from the operating point again. The ff_cold
+whole-chain rows stay open until the operating point is mended.
