@@ -25,15 +25,25 @@ schematics with estimated wire loads.
 
 ## Results
 
-The table below is the one that `signoff run` wrote in the clean-clone CI run of 2026-12-23 on
-commit bff690b, which passed (exit 0) in 5508 s. The channel's configuration ended SIGNOFF OPEN:
-every row was met except conversion_mismatch, where two of the four mismatch samples stopped on
-"timestep too small" at a comparator edge and gave no value, and that row stands in
-signoff/pending with its figures (samples 1 and 3 read 104 and 103). The drawn integrator's
-configuration ended SIGNOFF PASS, with DRC clean, LVS matched and its layout fault caught. The
-planted faults of the channel (the CDS Miller capacitor, a shorted CDS input unit and the capture
-off by one) were all caught. The earlier CI run on commit b04a9c1, before the row was listed,
-gave the same figures.
+The comparator now decides at one level and the ramp rises, and the tree has not yet had a whole
+CI run end on this design. The clean-clone CI run on commit 8b9b509 (HOME empty, 8 cores) was
+still running when these figures were read from its run folders:
+
+| Figure | Value | Run |
+|---|---|---|
+| Whole-chain 0.08 pC conversion less dark, tt | net 103 (dark 36), trips 0.746 and 2.802 us from the release | conversion, tt |
+| The same in four mismatch samples at tt | trips 2.05 to 2.07 us after the dark line's | conversion, tt samples 1 to 4 |
+| The same at ss_hot | trips 0.833 and 2.884 us | conversion, ss_hot |
+| The same at ff_cold | no value, the operating point does not converge | conversion, ff_cold |
+| -30 fC and -0.8 pC lines | 0 with UNR | line, tt |
+| Channel power over one 0.08 pC line | 1.237 mW | power, tt |
+
+Earlier block runs of the same cells (``signoff sim`` on the schematics, the integrator extracted)
+gave a comparator line residual of 0.013 to 0.058 mV over eight mismatch samples (row 0.78 mV) with
+slopes of 0.99966 to 1.00119, a bright-line residue of 0.002 to 0.134 LSB over the corners, ramp
+INL of 0.00012 to 0.00019 % FS and a model agreement of 0 LSB at tt (net_75 769 codes). The rows
+that stand open are listed in signoff/pending. The table below is that of the last CI run that
+ended, on commit bff690b with the previous comparator and ramp, which passed (exit 0) in 5508 s.
 
 In the channel's table every bench that instantiates the integrator simulates its extracted layout,
 which is Magic's extraction with the fingers of each device merged (layout/merge_fingers.py), and
@@ -158,12 +168,26 @@ flags, and the analog trip time where COMP rises before VALID:
 | `make datasheet-tables` | writes doc/characteristics.rst from a signoff run folder (SHEET_RUN, RUN_NAME) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges (crossings/crossings.toml), outside CI |
 
-CI (.ci/run) installs what it uses and calls `make test`. The run on commit bff690b took 5508 s on
-8 cores, of which the channel's `signoff run` took 5231 s, against an aim of 30 minutes, and it
-shared the machine with other simulations. The run on commit b04a9c1, which had the machine alone,
-took 3950 s for the channel's `signoff run`. The longest bench is the range bench at tt (four whole-chain lines,
-one of them strobing 1024 times), which took about 50 minutes and started 20 minutes into the run,
-after the benches of the locked rows, so it sets the wall time. Shortening it is open.
+CI (.ci/run) installs what it uses and calls `make test`. The last run that ended, on commit
+bff690b, took 5508 s on 8 cores, over the 60 minutes that CI must keep to. The whole-chain lines
+set the time, because the comparator's latch and shifters take about 100 accepted time points a
+strobe: the 1.6 pC line of the run on commit 8b9b509 took 118,143 accepted points and 2168 s of
+analysis for its 1024 strobes (``signoff sim`` of the line bench at tt, its run log), against
+26,066 points and 412 s for a dark and a 0.08 pC line together. The longest runs in the run
+folders of the CI run on commit 8b9b509, read while it ran (minutes from the run's command to the
+last write of its log, each on one core):
+
+| Run | Minutes |
+|---|---|
+| conversion at ss_cold | 23 or more, still running |
+| range at tt (dark, 0.78 pC, 0.08 pC) | 13 or more, still running |
+| line at tt, 1.6 pC | 12 or more, still running |
+| conversion at ss_hot | 10.1 |
+| conversion at tt, each mismatch sample | 9.3 to 9.5 |
+
+The over-range lines are the project's rows and are queued after the runs of the locked rows, so
+they start about 11 minutes into the run. Whether this run ends within 60 minutes was not known
+when these lines were written.
 
 ## Tools
 
