@@ -171,9 +171,10 @@ flags, and the analog trip time where COMP rises before VALID:
 CI (.ci/run) installs what it uses and calls `make test`. The last run that ended, on commit
 bff690b, took 5508 s on 8 cores, over the 60 minutes that CI must keep to. The whole-chain lines
 set the time, because the comparator's latch and shifters take about 100 accepted time points a
-strobe: the 1.6 pC line of the run on commit 8b9b509 took 118,143 accepted points and 2168 s of
-analysis for its 1024 strobes (``signoff sim`` of the line bench at tt, its run log), against
-26,066 points and 412 s for a dark and a 0.08 pC line together. The longest runs in the run
+strobe: a 1.6 pC line took 118,143 accepted points and 2168 s of analysis for its 1024 strobes,
+against 26,066 points and 412 s for a dark and a 0.08 pC line together (``signoff sim`` of the line
+and conversion benches at tt on the tree of commit 52de2ba, their run logs, while other
+simulations shared the machine). The longest runs in the run
 folders of the CI run on commit 8b9b509, read while it ran (minutes from the run's command to the
 last write of its log, each on one core):
 
