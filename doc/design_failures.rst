@@ -270,3 +270,25 @@ the decks from zero (uic) ran past t = 0 at every corner, but the lines then ran
 slower after the ramp's release and the CI run of commit 8bc080c asserted VALID on no line at tt,
 ff_cold or in a mismatch sample, so the decks start from the operating point again. The ff_cold
 whole-chain rows stay open until the operating point is mended.
+
+Comparator: kickback, polarity and a slow preamp output
+-------------------------------------------------------
+
+The first cut of the auto-zeroed comparator put the StrongARM latch's inputs directly on the
+preamp's high-impedance output and on its reference. Each strobe pulled the output down by about
+1.8 V and moved the reference by 4 mV, so the comparator decided about 10 mV early. A second stage
+with diode loads now sits between the preamp and the latch, and since it inverts, the latch's
+input gates were swapped. The preamp output's time constant, near 40 ns, then made the trip depend
+on the ramp's recent history (a line residual of 0.86 mV at tt), so the pair's length went from 1 to
+0.45 um and the second stage's pair was made smaller. On the bench side, five comparators side by
+side drew five mismatch instances and read their differences as nonlinearity (1.27 and 1.31 mV in
+two samples), so one comparator now converts the five levels in turn, and a fast ramp segment that
+coupled through Ca into the 10 kOhm CDS source was replaced by a three-rate ramp. All from
+``signoff sim`` of the comparator bench at tt while the cell was designed.
+
+Ramp: Cramp unit
+----------------
+
+With MIM units of 14.33 um the ramp's slope was 0.21 % high at tt against IBIAS/(32 Cramp) with the
+comparator's load counted. Units of 14.35 um bring it to -0.05 % (``signoff sim`` of the ramp INL
+bench at tt).
