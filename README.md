@@ -34,6 +34,7 @@ still running when these figures were read from its run folders:
 | Whole-chain 0.08 pC conversion less dark, tt | net 103 (dark 36), trips 0.746 and 2.802 us from the release | conversion, tt |
 | The same in four mismatch samples at tt | trips 2.05 to 2.07 us after the dark line's | conversion, tt samples 1 to 4 |
 | The same at ss_hot | trips 0.833 and 2.884 us | conversion, ss_hot |
+| The same at ss_cold | net 106 (dark 36, signal 142) | conversion, ss_cold |
 | The same at ff_cold | no value, the operating point does not converge | conversion, ff_cold |
 | -30 fC and -0.8 pC lines | 0 with UNR | line, tt |
 | Channel power over one 0.08 pC line | 1.237 mW | power, tt |
@@ -180,8 +181,8 @@ last write of its log, each on one core):
 
 | Run | Minutes |
 |---|---|
-| conversion at ss_cold | 23 or more, still running |
-| range at tt (dark, 0.78 pC, 0.08 pC) | 13 or more, still running |
+| conversion at ss_cold | 25.3 |
+| range at tt (dark, 0.78 pC, 0.08 pC) | 25 or more, still running |
 | line at tt, 1.6 pC | 12 or more, still running |
 | conversion at ss_hot | 10.1 |
 | conversion at tt, each mismatch sample | 9.3 to 9.5 |
