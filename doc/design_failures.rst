@@ -292,3 +292,15 @@ Ramp: Cramp unit
 With MIM units of 14.33 um the ramp's slope was 0.21 % high at tt against IBIAS/(32 Cramp) with the
 comparator's load counted. Units of 14.35 um bring it to -0.05 % (``signoff sim`` of the ramp INL
 bench at tt).
+
+Cosim tick and the first line's code
+------------------------------------
+
+The 10 ns tick that cleared the time reversals at the first strobes makes the first line of every
+whole-chain deck read about 7 codes early. In the CI run on commit 8b9b509 the dark line at tt
+read 29 with COMP rising 0.746 us after the release, the same analog trip time that read 36 with
+the 1 ns tick, while the second line read within a code of its trip time. Net codes therefore read
+108 to 111 at tt and in the mismatch samples, and the model's agreement 7 LSB at tt. The cause is
+likely a COMP edge or glitch that the coarse tick holds until a clock edge, and it is open. The
+1 ns tick gives the right codes but voids lines on a step back at the first strobes (ss_cold, and
+a -0.8 pC line at tt).
