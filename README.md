@@ -31,9 +31,9 @@ still running when these figures were read from its run folders:
 
 | Figure | Value | Run |
 |---|---|---|
-| Whole-chain 0.08 pC conversion less dark, tt | net 103 (dark 36), trips 0.746 and 2.802 us from the release | conversion, tt |
-| The same in four mismatch samples at tt | trips 2.05 to 2.07 us after the dark line's | conversion, tt samples 1 to 4 |
-| The same at ss_hot | trips 0.833 and 2.884 us | conversion, ss_hot |
+| Whole-chain 0.08 pC conversion less dark, tt | net 110 (dark 29), trips 0.746 and 2.802 us from the release | conversion, tt |
+| The same in four mismatch samples at tt | net 111, 109, 109 and 108 | conversion, tt samples 1 to 4 |
+| The same at ss_hot | net 105 (dark 38) | conversion, ss_hot |
 | The same at ss_cold | net 106 (dark 36, signal 142) | conversion, ss_cold |
 | The same at ff_cold | no value, the operating point does not converge | conversion, ff_cold |
 | -30 fC and -0.8 pC lines | 0 with UNR | line, tt |
@@ -42,8 +42,11 @@ still running when these figures were read from its run folders:
 Earlier block runs of the same cells (``signoff sim`` on the schematics, the integrator extracted)
 gave a comparator line residual of 0.013 to 0.058 mV over eight mismatch samples (row 0.78 mV) with
 slopes of 0.99966 to 1.00119, a bright-line residue of 0.002 to 0.134 LSB over the corners, ramp
-INL of 0.00012 to 0.00019 % FS and a model agreement of 0 LSB at tt (net_75 769 codes). The rows
-that stand open are listed in signoff/pending. The table below is that of the last CI run that
+INL of 0.00012 to 0.00019 % FS and a model agreement of 0 LSB at tt (net_75 769 codes) with the
+cosim at a 1 ns tick, where the same conversion read dark 36 and net 103. At the 10 ns tick of this
+tree the first line of a deck reads about 7 codes early, so the model's agreement in the CI run was
+7 LSB at tt and 3 at ss_hot (Design failures, section Cosim tick and the first line's code). The
+rows that stand open are listed in signoff/pending. The table below is that of the last CI run that
 ended, on commit bff690b with the previous comparator and ramp, which passed (exit 0) in 5508 s.
 
 In the channel's table every bench that instantiates the integrator simulates its extracted layout,
