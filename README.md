@@ -37,6 +37,8 @@ still running when these figures were read from its run folders:
 | The same at ss_cold | net 106 (dark 36, signal 142) | conversion, ss_cold |
 | The same at ff_cold | no value, the operating point does not converge | conversion, ff_cold |
 | -30 fC and -0.8 pC lines | 0 with UNR | line, tt |
+| 0.78 pC line, then 0.08 pC read just after it | 1023 with OVR, then net 108 (dark 31) | range, tt |
+| 1.6 pC line | no VALID before the deck's end (1023 with OVR at the 1 ns tick) | line, tt |
 | Channel power over one 0.08 pC line | 1.237 mW | power, tt |
 
 Earlier block runs of the same cells (``signoff sim`` on the schematics, the integrator extracted)
@@ -185,14 +187,14 @@ last write of its log, each on one core):
 | Run | Minutes |
 |---|---|
 | conversion at ss_cold | 25.3 |
-| range at tt (dark, 0.78 pC, 0.08 pC) | 25 or more, still running |
-| line at tt, 1.6 pC | 12 or more, still running |
+| range at tt (dark, 0.78 pC, 0.08 pC) | 46 |
+| line at tt, 1.6 pC | 36 |
 | conversion at ss_hot | 10.1 |
 | conversion at tt, each mismatch sample | 9.3 to 9.5 |
 
 The over-range lines are the project's rows and are queued after the runs of the locked rows, so
-they start about 11 minutes into the run. Whether this run ends within 60 minutes was not known
-when these lines were written.
+they start about 11 minutes into the run, and the range bench ended about 58 minutes in. The run
+had not ended at 88 minutes, when these lines were written, so CI's 60 minutes are not kept yet.
 
 ## Tools
 
