@@ -194,7 +194,7 @@ last write of its log, each on one core):
 
 The over-range lines are the project's rows and are queued after the runs of the locked rows, so
 they start about 11 minutes into the run, and the range bench ended about 58 minutes in. The run
-had not ended at 88 minutes, when these lines were written, so CI's 60 minutes are not kept yet.
+had not ended at 66 minutes, when these lines were written, so CI's 60 minutes are not kept yet.
 
 ## Tools
 
