@@ -164,14 +164,18 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
      - serious
      - Row model_net_75 holds the model's dark-subtracted 75 % conversion to 768 codes within
        5 % at tt, and the shorted CDS input unit is planted against it.
-     - The fault cds_unit_on_model, which reruns the model bench at tt (CI).
+     - The fault cds_unit_on_model, which reruns the model bench at tt. Its CI run had not ended
+       at the stop, so its catch is not yet shown. The row read 768 and 769 codes at ss_hot and tt
+       in the CI run on commit 8b9b509.
    * - DR13
      - Two conversion mismatch samples stopped on "timestep too small" at the comparator's idle
        clear.
      - serious
      - The idle timer is gone. The control clears the hold latch with CLR, and the decks start
        with every phase at its reset level from the operating point on.
-     - conversion_mismatch, measured in all four samples in CI.
+     - conversion_mismatch. In the CI run on commit 8b9b509 all four samples converted (net 111,
+       109, 109 and 108), and sample 1 misses the 110 limit because the cosim's 10 ns tick reads
+       the first line early, so the row stands in signoff/pending.
    * - DR14
      - out_swing_high judged only on small lines, ota_noise read through the gain from VREF_INT,
        the canceller's switched plates over part of the input pair, the bias bench loading 8 of
