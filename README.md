@@ -38,7 +38,7 @@ still running when these figures were read from its run folders:
 | The same at ff_cold | no value, the operating point does not converge | conversion, ff_cold |
 | -30 fC and -0.8 pC lines | 0 with UNR | line, tt |
 | 0.78 pC line, then 0.08 pC read just after it | 1023 with OVR, then net 108 (dark 31) | range, tt |
-| 1.6 pC line | no VALID before the deck's end (1023 with OVR at the 1 ns tick) | line, tt |
+| 1.6 pC line | stopped on a time step too small at 56.8 us (1023 with OVR at the 1 ns tick) | line, tt |
 | Channel power over one 0.08 pC line | 1.237 mW | power, tt |
 
 Earlier block runs of the same cells (``signoff sim`` on the schematics, the integrator extracted)
@@ -194,7 +194,7 @@ last write of its log, each on one core):
 
 The over-range lines are the project's rows and are queued after the runs of the locked rows, so
 they start about 11 minutes into the run, and the range bench ended about 58 minutes in. The run
-had not ended at 66 minutes, when these lines were written, so CI's 60 minutes are not kept yet.
+spent 3753 s in the channel's spec checks alone, so CI's 60 minutes are not kept yet; its faults were still running when these lines were written.
 
 ## Tools
 
