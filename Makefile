@@ -64,27 +64,31 @@ signoff: netlist rtl flow extracted
 crossings: netlist rtl extracted
 	signoff run crossings/crossings.toml -v $(if $(CORES),-j $(CORES))
 
-layout: build/gds/integrator.gds
+DRAWN := $(basename $(filter-out draw.py merge_fingers.py png.py,$(notdir $(wildcard layout/*.py))))
+
+layout: $(DRAWN:%=build/gds/%.gds)
 
 # magic's extraction, then its fingers merged into multi-finger devices for simulation
-extracted: build/merged/integrator.spice
+extracted: $(DRAWN:%=build/merged/%.spice)
 
-build/extracted/integrator.spice: build/gds/integrator.gds build/xschem/integrator.spice
-	signoff extract layout/extract.toml integrator
+.PRECIOUS: build/gds/%.gds build/extracted/%.spice
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice layout/extract.toml
+	signoff extract layout/extract.toml $*
 	@test -s $@
 
-build/merged/integrator.spice: build/extracted/integrator.spice layout/merge_fingers.py
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.py
 	@mkdir -p $(@D)
 	python3 layout/merge_fingers.py $< $@
 
-# the committed plot of the layout
-plot: doc/integrator_layout.png
+# the committed plots of the layouts
+plot: $(DRAWN:%=doc/%_layout.png)
 
-build/gds/integrator.gds: layout/integrator.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) $< $@
 
-doc/integrator_layout.png: build/gds/integrator.gds layout/png.py
+doc/%_layout.png: build/gds/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # the datasheet's plots, from a signoff run folder and the model sweep
