@@ -226,23 +226,3 @@ C {lab_pin.sym} 660 1570 0 1 {name=l141 lab=ENB2}
 C {lab_pin.sym} 620 1540 0 0 {name=l142 lab=CDSEN2}
 C {lab_pin.sym} 660 1510 0 1 {name=l143 lab=AVDD}
 C {lab_pin.sym} 660 1540 0 1 {name=l144 lab=AVDD}
-C {sg13g2_pr/cap_cpara.sym} 960 1540 0 0 {name=CPS model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 1510 0 1 {name=l145 lab=SUM}
-C {lab_pin.sym} 960 1570 0 1 {name=l146 lab=VSS}
-T {wire} 1000 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1540 0 0 {name=CPX model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 1510 0 1 {name=l147 lab=X}
-C {lab_pin.sym} 1280 1570 0 1 {name=l148 lab=VSS}
-T {c1 bottom plate and wire} 1320 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1540 0 0 {name=CPF model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 1510 0 1 {name=l149 lab=FB}
-C {lab_pin.sym} 1600 1570 0 1 {name=l150 lab=VSS}
-T {c2 bottom plates and wire} 1640 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=CPO model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 1 {name=l151 lab=OUT}
-C {lab_pin.sym} 0 1790 0 1 {name=l152 lab=VSS}
-T {wire to comparator} 40 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1760 0 0 {name=CPO1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 320 1730 0 1 {name=l153 lab=O1}
-C {lab_pin.sym} 320 1790 0 1 {name=l154 lab=VSS}
-T {wire} 360 1800 0 0 0.2 0.2 {}
