@@ -250,23 +250,3 @@ C {lab_pin.sym} 320 1790 0 1 {name=l176 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 640 1760 0 0 {name=CR10 model=cap_cmim w=14.35e-6 l=14.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1730 0 1 {name=l177 lab=OUT}
 C {lab_pin.sym} 640 1790 0 1 {name=l178 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1760 0 0 {name=CPO model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 1730 0 1 {name=l179 lab=OUT}
-C {lab_pin.sym} 960 1790 0 1 {name=l180 lab=VSS}
-T {wire} 1000 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1760 0 0 {name=CPB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 1730 0 1 {name=l181 lab=BP}
-C {lab_pin.sym} 1280 1790 0 1 {name=l182 lab=VSS}
-T {bottom plate and wire} 1320 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1760 0 0 {name=CPD model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 1730 0 1 {name=l183 lab=DOUT}
-C {lab_pin.sym} 1600 1790 0 1 {name=l184 lab=VSS}
-T {wire} 1640 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=CPI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1950 0 1 {name=l185 lab=DIN}
-C {lab_pin.sym} 0 2010 0 1 {name=l186 lab=VSS}
-T {wire} 40 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1980 0 0 {name=CPG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 1950 0 1 {name=l187 lab=GB}
-C {lab_pin.sym} 320 2010 0 1 {name=l188 lab=VSS}
-T {gate bus} 360 2020 0 0 0.2 0.2 {}
