@@ -27,9 +27,8 @@ build/xschem/%.spice: xschem/%.sch
 rtl: build/rtl/bulroic_cosim.vvp
 
 # d_cosim reports an error, which voids the run, whenever SPICE steps back by more than one
-# simulator tick. The kit's cell models would set that tick to 10 ps, and at 1 ns a step back
-# of 1.5 ns at the first strobes still voided lines, so the cosim build takes the control and
-# the cells at a 10 ns tick, half the 50 MHz period, which holds every edge of the control.
+# simulator tick, and SPICE steps back by up to 2 ns where a long step over a strobe is rejected.
+# The cosim build therefore takes the control and the kit's cell models at a 10 ns tick.
 build/rtl/bulroic_cosim.vvp: $(RTL) rtl/bulroic_cosim.sv $(CELL_SIM)
 	@mkdir -p $(@D)/tick
 	for source in $^; do sed -E 's|^`timescale .*|`timescale 10ns / 10ns|' $$source > $(@D)/tick/$$(basename $$source); done

@@ -60,29 +60,31 @@ vtrim2 trim2_a 0 {trim2 * vddl}
 vtrim1 trim1_a 0 {trim1 * vddl}
 vtrim0 trim0_a 0 {trim0 * vddl}
 
-aclock 0 clk_d clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg]
 ain [rstn_a start_a comp gain1_a gain0_a cdsg1_a cdsg0_a trim4_a trim3_a trim2_a trim1_a trim0_a]
 + [rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d] tologic
 .model tologic adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl} rise_delay=10p fall_delay=10p
 
-acontrol [clk_d rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [rst_d s1_d sin_d can_d rrst_d az_d clr_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
+acontrol [rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [rstb_d s1b_d sinb_d can_d rrstb_d azb_d clrb_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
 + trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + valid_d ovr_d unr_d] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bulroic_cosim.vvp"]
+* every output leaves one 10 ns tick after its event in the logic, so that d_cosim never has to
+* place an output in SPICE's past, which cut steps down to 1e-20 s at ff_cold and moved strobes
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bulroic_cosim.vvp"] delay=10n
 
-* The bridges give their out_undef level at the operating point, before d_cosim's first
-* step, so every phase that is high in reset starts high and the rest start low.
-aouthigh [rst_d s1_d sin_d rrst_d az_d clr_d] [rst s1 sin rrst az clr] fromlogic_high
-aoutlow [can_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
+* the phases that are high in reset, which the control gives inverted
+arst rstb_d rst_d invert
+as1 s1b_d s1_d invert
+asin sinb_d sin_d invert
+arrst rrstb_d rrst_d invert
+aaz azb_d az_d invert
+aclr clrb_d clr_d invert
+.model invert d_inverter rise_delay=10p fall_delay=10p
+
+aphases [rst_d s1_d sin_d rrst_d az_d clr_d] [rst s1 sin rrst az clr] fromlogic
+apins [can_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
 + trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + valid_d ovr_d unr_d]
 + [can strobe cfen2 cfen1 cfen0 cdsen2 cdsen1 cdsen0
-+ trim4 trim3 trim2 trim1 trim0 gate d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr unr] fromlogic_low
-.model fromlogic_high dac_bridge out_low=0 out_high={vddl} out_undef={vddl} t_rise=100p t_fall=100p
-.model fromlogic_low dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=100p t_fall=100p
-
-* nodes that the reset switches hold, at their reset levels from the start
-.ic v(in)={vref_int} v(xchan.sum)={vref_cds} v(xchan.xcds.x)={vref_int}
-
++ trim4 trim3 trim2 trim1 trim0 gate d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr unr] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p
