@@ -259,17 +259,20 @@ with every CF bank on: 5.70 nV/rtHz at ss_hot against 6.13 before (``signoff sim
 at ss_hot).
 
 Operating point at ff_cold with the auto-zeroed comparator
-----------------------------------------------------------
+---------------------------------------------------------
 
-With the new comparator the whole-chain decks' operating point no longer converges at ff_cold,
-and the transient fallback stops on "timestep too small" at t = 0 (``signoff sim`` of the
-conversion at ff_cold). The comparator alone converges there with AZ and CLR high, and the chain
-without the comparator converges too, so the failure lies in the combination. Neither node sets
-on the comparator's internal nodes, a lower gmin, nor the old bridge levels cleared it. Starting
-the decks from zero (uic) ran past t = 0 at every corner, but the lines then ran several times
-slower after the ramp's release and the CI run of commit 8bc080c asserted VALID on no line at tt,
-ff_cold or in a mismatch sample, so the decks start from the operating point again. The ff_cold
-whole-chain rows stay open until the operating point is mended.
+With the new comparator the whole-chain decks' operating point no longer converged at ff_cold,
+and the transient fallback stopped on "timestep too small" at t = 0 (``signoff sim`` of the
+conversion at ff_cold). At tt the operating point too was found only by the transient fallback,
+after gmin and source stepping failed. The cause was d_cosim, which holds every output at zero
+at the operating point whatever the bridges' out_undef level, so RST, S1, SIN, RRST, AZ and CLR
+were low there and every reset switch was open. The comparator's summing node then had no DC
+path, the hold latch was bistable and the integrator input, the CDS summing node and the CDS
+input plate were held only by ``.ic``. The cosim wrapper now gives those six phases inverted and
+d_inverter models in the harness turn them back, so the operating point has every reset switch
+closed, the comparator auto-zeroed and its latch cleared. Dynamic gmin stepping then converged at
+ff_cold, the ``.ic`` lines went, and the conversion read net 103 at ff_cold (``signoff sim`` of
+the conversion in a trial worktree, no mismatch).
 
 Comparator: kickback, polarity and a slow preamp output
 -------------------------------------------------------
@@ -296,11 +299,23 @@ bench at tt).
 Cosim tick and the first line's code
 ------------------------------------
 
-The 10 ns tick that cleared the time reversals at the first strobes makes the first line of every
-whole-chain deck read about 7 codes early. In the CI run on commit 8b9b509 the dark line at tt
-read 29 with COMP rising 0.746 us after the release, the same analog trip time that read 36 with
-the 1 ns tick, while the second line read within a code of its trip time. Net codes therefore read
-108 to 111 at tt and in the mismatch samples, and the model's agreement 7 LSB at tt. The cause is
-likely a COMP edge or glitch that the coarse tick holds until a clock edge, and it is open. The
-1 ns tick gives the right codes but voids lines on a step back at the first strobes (ss_cold, and
-a -0.8 pC line at tt).
+The 10 ns tick that cleared the time reversals at the first strobes made the first line of every
+whole-chain deck read about 7 codes early (dark 29 at tt against 36 with the 1 ns tick, at the same
+analog trip time, in the CI run on commit 8b9b509). The waveforms of a dark line showed 30 strobes
+between the ramp's release and COMP against 37 at the 1 ns tick. The clock came from a d_osc in
+SPICE with its edges on the 10 ns tick grid, and d_cosim hands each input to the logic at the last
+whole tick, so where rounding put an edge a hair early, its rise and fall fell in one tick and the
+logic lost that cycle. Going back to the 1 ns tick kept the strobes on time but a time reversal of
+about 2 ns at the first strobe voided most lines: SPICE takes a long step over the first strobe
+after the quiet ramp release and rejects it after d_cosim has advanced. Breakpoints 0.5 ns before
+every clock edge did not stop it.
+
+The clock is now made inside the cosim wrapper at the 10 ns tick, which tolerates the 2 ns steps
+back, and d_cosim's output delay is one tick (10 ns). With the 1 ns default, an output that the
+logic made more than 1 ns behind SPICE's time had to be placed by cutting SPICE's step, which put
+strobes up to 4.7 ns late and at ff_cold cut a step down to 2.5e-20 s at the first strobe, where the
+run stopped. With the 10 ns delay every output leaves exactly one tick after its event, the strobe
+period reads 20.0 to 20.5 ns, and a dark line at tt reads 35. Trial runs with the clock in the
+wrapper had no time reversal: a dark line at tt and the conversion at ff_cold (net 103) with the
+10 ns delay, and the conversion at ss_cold (net 102) and a -0.8 pC line (0 with UNR) with the 1 ns
+delay.
