@@ -56,8 +56,17 @@ rtl-test: build/rtl/range_ends.vvp
 	vvp -n $< | tee build/rtl/range_ends.log
 	@grep -q ' 0 failed' build/rtl/range_ends.log
 
+# the channel takes six cores and the drawn blocks, one after another, the other two
+BLOCK_CONFIGS := $(filter-out signoff/bulroic.toml,$(CONFIGS))
+
 signoff: netlist rtl flow extracted
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@status=0; \
+	signoff run signoff/bulroic.toml -j 6 > build/signoff_bulroic.log 2>&1 & channel=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 2 || status=1; done; \
+	wait $$channel || status=1; \
+	cat build/signoff_bulroic.log; \
+	exit $$status
 
 # the crossings are recorded in doc/crossings.rst and gate nothing, since CI runs signoff/*.toml only
 crossings: netlist rtl extracted
