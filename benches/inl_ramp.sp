@@ -20,8 +20,8 @@ rrrstb rrstb_s rrstb 100
 xbias avdd 0 ibin ibint ibcds ibramp ibcmp bias
 xdut avdd 0 vramp ibramp rrst rrstb vramp0 ramp
 
-* comparator stand-in until its cell is drawn: Cb and Ca of 0.4 pF in series onto X, X's own
-* 0.21 pF, and the far plate held at VCDS through 10 kOhm; the channel's routing is 15 fF
+* the comparator as a load, so that the bench holds the ramp alone: Cb and Ca of 0.4 pF in series
+* onto X, X's own 0.21 pF, and the far plate held at VCDS through 10 kOhm; the routing is 15 fF
 vcds_s vcds_s 0 {vref_cds}
 rcds vcds_s vcds 10k
 xcb vramp x cap_cmim w=16.28u l=16.28u

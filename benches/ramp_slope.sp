@@ -12,7 +12,7 @@ rrrstb rrstb_s rrstb 100
 xbias avdd 0 ibias ibint ibcds ibramp ibcmp bias
 xramp avdd 0 vramp ibramp rrst rrstb ramp0 ramp
 
-* comparator stand-in until its cell is drawn: Cb and Ca of 0.4 pF in series onto X, X's own
+* the comparator as a load, which keeps this bench to the ramp alone: Cb and Ca of 0.4 pF in series onto X, X's own
 * 0.21 pF, and the far plate held at the dark VCDS through 10 kOhm; the channel's routing is 15 fF
 vcds_s vcds_s 0 2.2
 rcds vcds_s vcds 10k
