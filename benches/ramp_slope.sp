@@ -12,8 +12,8 @@ rrrstb rrstb_s rrstb 100
 xbias avdd 0 ibias ibint ibcds ibramp ibcmp bias
 xramp avdd 0 vramp ibramp rrst rrstb ramp0 ramp
 
-* the comparator as a load, which keeps this bench to the ramp alone: Cb and Ca of 0.4 pF in series onto X, X's own
-* 0.21 pF, and the far plate held at the dark VCDS through 10 kOhm; the channel's routing is 15 fF
+* the comparator as a load, so that the bench holds the ramp alone: Cb and Ca of 0.4 pF in series
+* onto X, X's own 0.21 pF, and the far plate held at the dark VCDS through 10 kOhm; the routing is 15 fF
 vcds_s vcds_s 0 2.2
 rcds vcds_s vcds 10k
 xcb vramp x cap_cmim w=16.28u l=16.28u
