@@ -214,6 +214,92 @@ def flipped(block):
     return result
 
 
+# channel routing
+
+def column(rows, side, level, start=0.0, keep_out=(), order=sorted):
+    # rows stacked from start, each pin on its own track in the channel it faces. side -1 ends the rows
+    # at x 0 and side 1 starts them there. order sorts a channel's nets outwards from the row edge, and
+    # pins of keep_out nets get no track but come back in kept as (x, y, row).
+    part, channels, pins, origins, y = Block(), [], [], [], start
+    for index in range(len(rows) + 1):
+        below = order({p[0] for p in rows[index - 1].pins if p[3]} - set(keep_out)) if index else []
+        above = order({p[0] for p in rows[index].pins if not p[3]} - set(keep_out))[::-1] if index < len(rows) else []
+        nets = [(net, True) for net in below] + [(net, False) for net in above]
+        channels.append({key: y + 0.6 + k * TRACK_PITCH for k, key in enumerate(nets)})
+        y += max(ROW_GAP, 1.2 + TRACK_PITCH * max(len(nets) - 1, 0))
+        if index < len(rows):
+            box = rows[index].bbox()
+            first = len(part.pins)
+            origins.append((-box.right if side < 0 else -box.left, y - box.bottom))
+            part.add(rows[index], *origins[-1])
+            pins += [(pin, index) for pin in part.pins[first:]]
+            y += box.height()
+
+    # stubs into tracks one level up
+    reach, kept = {}, []
+    for (net, x, pin_y, up), index in pins:
+        if net in keep_out:
+            kept.append((x, pin_y, index))
+            continue
+        track_y = channels[index + 1 if up else index][(net, up)]
+        part.box(METALS[level], x - STUB / 2, min(pin_y, track_y) - 0.15, x + STUB / 2, max(pin_y, track_y) + 0.15)
+        part.square(VIAS[level][0], x, track_y, 0.19)
+        reach[net, track_y, level + 1] = max(reach.get((net, track_y, level + 1), side * x), side * x)
+    return part, reach, kept, origins, y
+
+
+def spines(left_reach, right_reach, alone=("VSS",), gap_after=()):
+    # one metal4 spine a net between the two columns. nets in alone take the last spines, one each in
+    # that order, and each net in gap_after leaves the next spine empty.
+    # a net whose track comes from the left at the height of another net's track from the right must
+    # take the spine further left, or the two tracks would overlap
+    spans, after = {}, {net: set() for net, _, _ in list(left_reach) + list(right_reach)}
+    for net, track_y, _ in list(left_reach) + list(right_reach):
+        low, high = spans.get(net, (track_y, track_y))
+        spans[net] = min(low, track_y), max(high, track_y)
+    for net, track_y, level in left_reach:
+        for other, other_y, other_level in right_reach:
+            if other != net and other_level == level and abs(other_y - track_y) < TRACK_PITCH + 0.01:
+                after[other].add(net)
+    left_nets = {key[0] for key in left_reach}
+    right_nets = {key[0] for key in right_reach}
+
+    def rank(net):
+        if net in alone:
+            return 3 + alone.index(net), spans[net][0]
+        return (net in right_nets) + (net not in left_nets), spans[net][0]
+
+    columns, column_of = [], {}
+    while len(column_of) < len(spans):
+        net = min((n for n in spans if n not in column_of and after[n] <= set(column_of)), key=rank)
+        low, high = spans[net]
+        k = max((column_of[other] + 1 for other in after[net]), default=0)
+        if net in alone:
+            k = len(columns)
+        while k < len(columns) and (columns[k] is None or any(low < end + 1.0 and high > start - 1.0
+                                                              for start, end in columns[k])):
+            k += 1
+        if k == len(columns):
+            columns.append(None if net in alone else [])
+        if net in gap_after:
+            columns.append(None)
+        if columns[k] is not None:
+            columns[k].append(spans[net])
+        column_of[net] = k
+    spine_x = {net: 1.5 + k * SPINE_PITCH for net, k in column_of.items()}
+    return spine_x, spans, 3.0 + (len(columns) - 1) * SPINE_PITCH
+
+
+def draw_spines(block, spine_x, spans, left_reach, right_reach, offset):
+    for net, (low, high) in spans.items():
+        block.box(METALS[M4], spine_x[net] - SPINE / 2, low - 0.3, spine_x[net] + SPINE / 2, high + 0.3)
+    for reach, sign, dx in ((left_reach, -1, 0), (right_reach, 1, offset)):
+        for (net, track_y, level), far in reach.items():
+            x, end = spine_x[net], sign * far + dx
+            block.box(METALS[level], min(x, end) - 0.15, track_y - TRACK / 2, max(x, end) + 0.15, track_y + TRACK / 2)
+            block.square(VIAS[min(level, M4)][0], x, track_y, 0.19)
+
+
 def write(name, block, labels, path):
     top = layout.create_cell(name)
     text = layout.layer(50, 25)

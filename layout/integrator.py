@@ -1,8 +1,7 @@
 import sys
 
-from draw import (M1, M2, M4, M5, TM1, VIAS, METALS, STUB, TRACK, SPINE, TRACK_PITCH, SPINE_PITCH, ROW_GAP,
-                  Block, capacitor, common_centroid, flipped, mos_row, pcell, row_of, um, unit_array, with_taps,
-                  write)
+from draw import (M1, M2, M4, METALS, Block, capacitor, column, common_centroid, draw_spines, flipped, mos_row, pcell,
+                  row_of, spines, um, unit_array, with_taps, write)
 import pya
 
 
@@ -95,87 +94,19 @@ def edge_first(nets):
     return sorted(nets, key=lambda net: ({"IN": 0, "": 1, "VSS": 2}.get(net, 3), net))
 
 
-def column(rows, side, level):
-    part, channels, pins, y = Block(), [], [], 0.0
-    for index in range(len(rows) + 1):
-        below = edge_first({p[0] for p in rows[index - 1].pins if p[3]}) if index else []
-        above = edge_first({p[0] for p in rows[index].pins if not p[3]})[::-1] if index < len(rows) else []
-        nets = [(net, True) for net in below] + [(net, False) for net in above]
-        channels.append({key: y + 0.6 + k * TRACK_PITCH for k, key in enumerate(nets)})
-        y += max(ROW_GAP, 1.2 + TRACK_PITCH * max(len(nets) - 1, 0))
-        if index < len(rows):
-            box = rows[index].bbox()
-            start = len(part.pins)
-            part.add(rows[index], -box.right if side < 0 else -box.left, y - box.bottom)
-            pins += [(pin, index) for pin in part.pins[start:]]
-            y += box.height()
-
-    # stubs into tracks one level up
-    reach = {}
-    for (net, x, pin_y, up), index in pins:
-        track_y = channels[index + 1 if up else index][(net, up)]
-        part.box(METALS[level], x - STUB / 2, min(pin_y, track_y) - 0.15, x + STUB / 2, max(pin_y, track_y) + 0.15)
-        part.square(VIAS[level][0], x, track_y, 0.19)
-        reach[net, track_y, level + 1] = max(reach.get((net, track_y, level + 1), side * x), side * x)
-    return part, reach
-
-
-left, left_reach = column(LEFT, -1, M2)
-right, right_reach = column(RIGHT, 1, M2)
-left_caps, reach = column(LEFT_CAPS, -1, M4)
+left, left_reach, *_ = column(LEFT, -1, M2, order=edge_first)
+right, right_reach, *_ = column(RIGHT, 1, M2, order=edge_first)
+left_caps, reach, *_ = column(LEFT_CAPS, -1, M4, order=edge_first)
 left_reach.update(reach)
-right_caps, reach = column(RIGHT_CAPS, 1, M4)
+right_caps, reach, *_ = column(RIGHT_CAPS, 1, M4, order=edge_first)
 right_reach.update(reach)
 
-# one metal4 spine a net. a net whose track comes from the left at the height of another net's track
-# from the right must take the spine further left, or the two tracks would overlap.
-spans, after = {}, {net: set() for net, _, _ in list(left_reach) + list(right_reach)}
-for net, track_y, _ in list(left_reach) + list(right_reach):
-    low, high = spans.get(net, (track_y, track_y))
-    spans[net] = min(low, track_y), max(high, track_y)
-for net, track_y, level in left_reach:
-    for other, other_y, other_level in right_reach:
-        if other != net and other_level == level and abs(other_y - track_y) < TRACK_PITCH + 0.01:
-            after[other].add(net)
-left_nets = {key[0] for key in left_reach}
-right_nets = {key[0] for key in right_reach}
-
-
-def rank(net):
-    # vss and then in take the last spines, each alone, and the place after in stays free
-    return {"VSS": 3, "IN": 4}.get(net, (net in right_nets) + (net not in left_nets)), spans[net][0]
-
-
-columns, column_of = [], {}
-while len(column_of) < len(spans):
-    net = min((n for n in spans if n not in column_of and after[n] <= set(column_of)), key=rank)
-    low, high = spans[net]
-    k = max((column_of[other] + 1 for other in after[net]), default=0)
-    if net in ("VSS", "IN"):
-        k = len(columns)
-    while k < len(columns) and (columns[k] is None or any(low < end + 1.0 and high > start - 1.0
-                                                          for start, end in columns[k])):
-        k += 1
-    if k == len(columns):
-        columns.append(None if net in ("VSS", "IN") else [])
-    if net == "IN":
-        columns.append(None)
-    if columns[k] is not None:
-        columns[k].append(spans[net])
-    column_of[net] = k
-offset = 3.0 + (len(columns) - 1) * SPINE_PITCH
-
+# vss and then in take the last spines, and the place after in stays free
+spine_x, spans, offset = spines(left_reach, right_reach, alone=("VSS", "IN"), gap_after=("IN",))
 chip = Block()
 for part, dx in ((left, 0), (left_caps, 0), (right, offset), (right_caps, offset)):
     chip.add(part, dx, 0)
-spine_x = {net: 1.5 + k * SPINE_PITCH for net, k in column_of.items()}
-for net, (low, high) in spans.items():
-    chip.box(METALS[M4], spine_x[net] - SPINE / 2, low - 0.3, spine_x[net] + SPINE / 2, high + 0.3)
-for reach, sign, dx in ((left_reach, -1, 0), (right_reach, 1, offset)):
-    for (net, track_y, level), far in reach.items():
-        x, end = spine_x[net], sign * far + dx
-        chip.box(METALS[level], min(x, end) - 0.15, track_y - TRACK / 2, max(x, end) + 0.15, track_y + TRACK / 2)
-        chip.square(VIAS[min(level, M4)][0], x, track_y, 0.19)
+draw_spines(chip, spine_x, spans, left_reach, right_reach, offset)
 
 PORTS = "AVDD VSS IN OUT FB VREF IB RST RSTB CFEN0 CFEN1 CFEN2 CAN CANB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VPOS VCAL".split()
 write("integrator", chip, [(net, spine_x[net], sum(spans[net]) / 2) for net in PORTS], sys.argv[1])
