@@ -1,7 +1,7 @@
 import sys
 
-from draw import (M1, M2, M4, METALS, Block, capacitor, column, common_centroid, draw_spines, flipped, mos_row, pcell,
-                  row_of, spines, um, unit_array, with_taps, write)
+from draw import (M1, M2, M3, M4, METALS, VIAS, Block, capacitor, column, common_centroid, draw_spines, flipped,
+                  mos_row, pcell, row_of, spines, um, unit_array, with_taps, write)
 import pya
 
 
@@ -63,8 +63,7 @@ canceller = unit_array(canceller_grid(), 3.22, 5.0, [0, -0.3, 0.5, 2.7, 3.5, 0],
 # extracted capacitance across it, so that the coded range still ends below 0.78 pC
 feedback = unit_array(feedback_grid(), 18.2, 20.0, [0, 2.0, 4.0, 0], 2, {"FB": 18.11})
 
-cs, cc, cb = (flipped(capacitor("DRV", "VSS", 36.5)), flipped(capacitor("OUT", "VSS", 40)),
-              flipped(capacitor("IN", "DRV", 7.38)))
+cs, cc, cb = flipped(capacitor("DRV", "VSS", 36.5)), flipped(capacitor("OUT", "VSS", 40)), capacitor("IN", "DRV", 7.38)
 pair_a = mos_row(with_taps([m1, m2, m2, m1, m1, m2, m2, m1, mk1, mk2]), P, "TAIL")
 pair_b = mos_row(with_taps([m2, m1, m1, m2, m2, m1, m1, m2, mk2, mk1]), P, "TAIL")
 sinks = [mos_row(with_taps(order), N, "VSS")
@@ -79,12 +78,14 @@ mirror = mos_row(with_taps([mpt, mpt, mp3, mp4, mp4, mp3]), P, "AVDD")
 switches = row_of([mos_row(with_taps(switch_n[::-1]), N, "VSS"), mos_row(with_taps(switch_p[::-1]), P, "AVDD")])
 
 # two columns, rows listed from the bottom, with the spines between them. the capacitors have their own
-# channels on metal4 and metal5, so they are stacked over the transistors.
+# channels on metal4 and metal5, so they are stacked over the transistors. the canceller and cb, whose bottom
+# plates switch, lie over the resistors and the bias row with their pins facing down, and the input pair
+# lies under cs and cc, whose bottom plates are vss.
 
 LEFT = [switches, bias_n] + sinks + [mirror]
 RIGHT = [resistor_chain(123, 3), bias_p, pair_b, pair_a]
 LEFT_CAPS = [flipped(feedback)]
-RIGHT_CAPS = [row_of([cs, cc]), row_of([cb, flipped(canceller)])]
+RIGHT_CAPS = [row_of([cb, canceller]), row_of([cs, cc])]
 
 
 def edge_first(nets):
@@ -95,10 +96,10 @@ def edge_first(nets):
 
 
 left, left_reach, *_ = column(LEFT, -1, M2, order=edge_first)
-right, right_reach, *_ = column(RIGHT, 1, M2, order=edge_first)
+right, right_reach, _, right_origins, _ = column(RIGHT, 1, M2, order=edge_first)
 left_caps, reach, *_ = column(LEFT_CAPS, -1, M4, order=edge_first)
 left_reach.update(reach)
-right_caps, reach, *_ = column(RIGHT_CAPS, 1, M4, order=edge_first)
+right_caps, reach, _, cap_origins, caps_top = column(RIGHT_CAPS, 1, M4, order=edge_first)
 right_reach.update(reach)
 
 # vss and then in take the last spines, and the place after in stays free
@@ -107,6 +108,17 @@ chip = Block()
 for part, dx in ((left, 0), (left_caps, 0), (right, offset), (right_caps, offset)):
     chip.add(part, dx, 0)
 draw_spines(chip, spine_x, spans, left_reach, right_reach, offset)
+
+# the pins and top channel of cs and cc cross pair_a, so a vss plate on metal3 covers that band across the
+# whole row, both halves alike. it is tied through vias under the bottom plates' pins.
+pair_box = pair_a.bbox().moved(offset + right_origins[-1][0], right_origins[-1][1])
+cap_pins = [(net, x + offset + cap_origins[-1][0], y + cap_origins[-1][1]) for net, x, y, _ in RIGHT_CAPS[-1].pins]
+low, high = min(y for _, _, y in cap_pins) - 1.0, caps_top + 0.3
+assert pair_box.bottom + 1.0 < low and high < pair_box.top - 1.0
+chip.box(METALS[M3], pair_box.left + 0.3, low, pair_box.right - 0.3, high)
+for net, x, y in cap_pins:
+    if net == "VSS":
+        chip.square(VIAS[M3][0], x, y, 0.19)
 
 PORTS = "AVDD VSS IN OUT FB VREF IB RST RSTB CFEN0 CFEN1 CFEN2 CAN CANB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VPOS VCAL".split()
 write("integrator", chip, [(net, spine_x[net], sum(spans[net]) / 2) for net in PORTS], sys.argv[1])
