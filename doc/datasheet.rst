@@ -399,10 +399,17 @@ Integrator layout
 
 The integrator is the only drawn block, and the other blocks are simulated from their schematics
 with estimated wire loads. A KLayout script places the kit's PCells and draws the wiring, giving a
-cell of 283.3 x 104.0 um (29,469 um2). The feedback capacitors are a 4 x 2 array of 0.5 pF units
+cell of 282.8 x 104.0 um (29,412 um2). The feedback capacitors are a 4 x 2 array of 0.5 pF units
 in common centroid (the fixed unit, one unit of the 0.5 pF bank, two of the 1 pF bank and four of
 the 2 pF bank). The 31 canceller units of 16.1 fF are an 8 x 4 array in common centroid whose
 32nd place is a dummy. Each array is surrounded by a ring of dummy units.
+
+The bottom plates of the canceller units and of the base capacitor move with the canceller drive,
+so these capacitors are placed over the resistor chain and the bias row, away from the input pair.
+The input pair lies under the 2 pF drive capacitor and the capacitor on OUT, whose bottom plates
+are tied to VSS, and a VSS band on Metal3 covers the pair row that their pins and wiring cross,
+along its whole length. In the extraction every canceller bank couples less than 0.14 fF to IN
+(apart from its own plates) and to VREF.
 
 The fixed 0.5 pF unit is drawn 18.11 um square against 18.2 um for the bank units, 1 % smaller,
 which takes back the loop-gain error of the line's 1 % feedback factor and the extracted
@@ -410,8 +417,8 @@ capacitance across CF, so that the charge gain at CF = 0.5 pF is 2.0005 V/pC at 
 extracted layout (feedthrough bench, CI run of commit b04a9c1).
 
 The integrator's own configuration (``signoff run signoff/integrator.toml`` on the tree of commit
-b4ecf55) passed the kit's DRC with no violation and LVS with a match, met the reset-loop phase
-margin at every corner on the extracted layout (69.3 to 75.5 deg), and caught its planted layout
+3ed29bb) passed the kit's DRC with no violation and LVS with a match, met the reset-loop phase
+margin at every corner on the extracted layout (69.2 to 75.2 deg), and caught its planted layout
 fault (one unit of the 1 pF feedback bank wired to the 0.5 pF bank). Magic's extraction, with the
 fingers of each device merged, is the integrator netlist in every testbench that contains the
 integrator.
