@@ -413,8 +413,9 @@ along its whole length. In the extraction every canceller bank couples less than
 
 The fixed 0.5 pF unit is drawn 18.11 um square against 18.2 um for the bank units, 1 % smaller,
 which takes back the loop-gain error of the line's 1 % feedback factor and the extracted
-capacitance across CF, so that the charge gain at CF = 0.5 pF is 2.0005 V/pC at tt on the
-extracted layout (feedthrough bench, CI run of commit b04a9c1).
+capacitance across CF, so that the charge gain at CF = 0.5 pF is 1.9976 V/pC at tt on the
+extracted layout (feedthrough bench on the layout of commit 3ed29bb, best trim code 15 with a
+residual of 0.005 fC, and at most 1.22 fC over eight mismatch samples).
 
 The integrator's own configuration (``signoff run signoff/integrator.toml`` on the tree of commit
 3ed29bb) passed the kit's DRC with no violation and LVS with a match, met the reset-loop phase
