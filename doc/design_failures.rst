@@ -319,3 +319,38 @@ period reads 20.0 to 20.5 ns, and a dark line at tt reads 35. Trial runs with th
 wrapper had no time reversal: a dark line at tt and the conversion at ff_cold (net 103) with the
 10 ns delay, and the conversion at ss_cold (net 102) and a -0.8 pC line (0 with UNR) with the 1 ns
 delay.
+
+CDS layout: the Miller capacitor over the input pair
+----------------------------------------------------
+
+The first placement of the CDS stage put the 30 um Miller capacitor CC 0.8 um over the top of the
+input pair's row, because CC was aligned to the top of the transistor rows. CC is now aligned to
+the top of the capacitor array and lies over the tail and output rows only. The first summing-node
+plate was a full 229 um2 rectangle on TopMetal1 and loaded SUM with 46.8 fF. It was cut to a bar
+with branches over a grounded Metal5 shield, which brought SUM to VSS to 41.9 fF (``signoff extract``
+of the CDS stage). The array's stock top-plate exit below the array would have crossed the Metal5
+tracks under it, so the CDS script drops it and leaves on the left.
+
+Ramp layout: track spacing, track area and the ramp node's route
+---------------------------------------------------------------
+
+The first DRC of the ramp found a metal3 square of a port label 0.13 um from the VSS track beside it
+(M3.b), because the label stack put a 0.4 um pad on a 0.24 um track. The label pad now puts only a
+via on the track, with the metal4 pad above. The RRSTB track, with a single pin, had 0.072 um2 of
+metal3 against the 0.144 um2 minimum (M3.d), so every switch track is now at least 0.6 um long.
+With the transistor rows aligned to the left, the ramp node's track ran 94 um from the output
+cascode beside the bias tracks, and the extraction gave it 22 fF to the bias line and 21 fF to AVDD.
+Aligning the rows to the right against the spines brought these to 2.0 and 1.4 fF.
+
+Integrator layout: the canceller over the input pair
+----------------------------------------------------
+
+The first drawn integrator put the canceller array over part of the input pair, unevenly between its
+halves, so a trim bit's bottom plate coupled 0.3 to 2.5 fF into IN and 0.3 to 2.6 fF into VREF, and
+the canceller drive DRV 5.9 fF into IN against 0.46 fF into VREF. The canceller and the bias
+capacitor now lie over the resistor chain and the bias row, the pair lies under the VSS-plated
+capacitors, and a VSS metal3 band covers the pair where their pins cross it. Swapping only the two
+capacitor rows would have put the canceller's tracks over the pair's gate tracks, and ordering the
+upper row as CC then CS ran DRV over half of the pair (1.7 fF to IN), so both were dropped. Each trim
+bit now couples about 0.06 fF into IN and 0.12 fF into VREF beyond its own plate, and DRV 0.74 and
+0.35 fF (``signoff extract`` of the integrator, coupling capacitors read from its netlist).
