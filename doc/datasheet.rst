@@ -45,7 +45,8 @@ G_cds / CF x Ca/Cb x f_clk x Cramp / Iramp with Iramp = IBIAS/32, which is 2 V/p
 Blocks
 ------
 
-Every leaf cell is an xschem schematic. The channel subcircuit wires them with estimated routing
+Every leaf cell is an xschem schematic, and four of them are drawn (see Layout). The channel
+subcircuit wires them with estimated routing
 capacitance on OUT, VLPF, VCDS and VRAMP (10 to 15 fF each).
 
 .. list-table::
@@ -394,12 +395,39 @@ The array covers 0.1 to 0.7 pC in 32 steps of 19.3 fC. The residual feedthrough,
 input, must be 15 fC or less with the best trim code. That code is found with a dark line by a
 search over the 32 codes, as the feedthrough testbench does at each corner and mismatch sample.
 
-Integrator layout
------------------
+Layout
+------
 
-The integrator is the only drawn block, and the other blocks are simulated from their schematics
-with estimated wire loads. A KLayout script places the kit's PCells and draws the wiring, giving a
-cell of 282.8 x 104.0 um (29,412 um2). The feedback capacitors are a 4 x 2 array of 0.5 pF units
+The integrator, the CDS stage, the ramp and the comparator are drawn, each by a short KLayout
+script under layout/ that places the kit's PCells one at a time and draws its own wiring with the
+few primitives of layout/draw.py. Magic's extraction of each, with the fingers of each device
+merged, is that block's netlist in every testbench of the channel. The LPF, the bias and the level
+shifters are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Own configuration
+   * - Integrator
+     - 282.8 x 104.0
+     - 29,412
+     - signoff/integrator.toml
+   * - CDS stage
+     - 135.1 x 101.4
+     - 13,699
+     - signoff/cds.toml
+   * - Ramp
+     - 210.6 x 92.4
+     - 19,449
+     - signoff/ramp.toml
+
+Integrator
+~~~~~~~~~~
+
+The integrator's KLayout script gives a cell of 282.8 x 104.0 um (29,412 um2). The feedback capacitors are a 4 x 2 array of 0.5 pF units
 in common centroid (the fixed unit, one unit of the 0.5 pF bank, two of the 1 pF bank and four of
 the 2 pF bank). The 31 canceller units of 16.1 fF are an 8 x 4 array in common centroid whose
 32nd place is a dummy. Each array is surrounded by a ring of dummy units.
@@ -428,6 +456,43 @@ integrator.
    :width: 100%
 
    Integrator layout, the drawn cell rendered from its GDS by ``make plot``.
+
+CDS stage
+~~~~~~~~~
+
+C1 (eight units) and C2 (FB one unit, P0 one, P1 two and P2 four) are 12.86 um MIM units in one 4 x 4
+common-centroid array inside a ring of VSS dummies, so that each gain setting's C2 shares C1's
+centroid (x8, whose C2 is one unit, sits half a pitch off it, which a 4 x 4 grid cannot avoid). The
+OTA's input pair and its mirror are interdigitated, and the 30 um Miller capacitor lies over the
+tail and output rows, not over the pair. The summing node runs on TopMetal1 as a bar with branches
+over a Metal5 plate tied to VSS, which shields it from the switch wiring, and it couples 0.04 to
+0.08 fF to S1, S1B and the CDSEN lines. The stage's own configuration (``signoff run
+signoff/cds.toml``) passed DRC with no violation and LVS with a match, met pm_cds on the extracted
+layout at every corner (70.1 to 77.3 deg, worst at x8 with S1 closed) and caught its planted layout
+fault (one C1 unit wired to the P2 bank).
+
+.. figure:: cds_layout.png
+   :width: 70%
+
+   CDS stage layout, rendered from its GDS by ``make plot``.
+
+Ramp
+~~~~
+
+The mirror's 32 input units and its output unit (each 3 x 12 um) sit in one common-centroid array of
+seven rows, with the output unit at the centre, two dummies in opposite corners and a dummy at each
+end of every row. Cramp's eleven units and the pedestal step unit are 14.35 um MIM units in a 4 x 3
+array inside a ring of eighteen dummies. The reset switches lie under the array, and the step
+unit's switched plate rises under a grounded dummy, so no switched wire crosses the mirror or the
+ramp node. The extracted ramp node carries 51 fF, against the 10 fF estimate of the schematic, which
+gives 1.2 % more counts per volt than the schematic at tt (646.6 against 638.7). The ramp's own
+configuration (``signoff run signoff/ramp.toml``) passed DRC with no violation and LVS with a match,
+and met inl_ramp on the extracted layout at every corner (0.00014 to 0.00020 % FS).
+
+.. figure:: ramp_layout.png
+   :width: 80%
+
+   Ramp layout, rendered from its GDS by ``make plot``.
 
 Real-number model
 -----------------
