@@ -46,8 +46,8 @@ Blocks
 ------
 
 Every leaf cell is an xschem schematic, and four of them are drawn (see Layout). The channel
-subcircuit wires them with estimated routing
-capacitance on OUT, VLPF, VCDS and VRAMP (10 to 15 fF each).
+subcircuit wires them with estimated routing capacitance on OUT, VLPF, VCDS and VRAMP (10 to 15 fF
+each).
 
 .. list-table::
    :header-rows: 1
