@@ -342,63 +342,3 @@ C {lab_pin.sym} 820 2050 0 1 {name=l233 lab=OUTL}
 C {lab_pin.sym} 780 2080 0 0 {name=l234 lab=qn}
 C {lab_pin.sym} 820 2110 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 820 2080 0 1 {name=l236 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2080 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 2050 0 1 {name=l237 lab=X}
-C {lab_pin.sym} 1200 2110 0 1 {name=l238 lab=VSS}
-T {x node and switch wiring} 1240 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2080 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 2050 0 1 {name=l239 lab=VCDS}
-C {lab_pin.sym} 1600 2110 0 1 {name=l240 lab=VSS}
-T {ca bottom plates and wire} 1640 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2080 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 2050 0 1 {name=l241 lab=VRAMP}
-C {lab_pin.sym} 2000 2110 0 1 {name=l242 lab=VSS}
-T {cb bottom plates and wire} 2040 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 2080 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 2050 0 1 {name=l243 lab=o}
-C {lab_pin.sym} 2400 2110 0 1 {name=l244 lab=VSS}
-T {wire} 2440 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 2080 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 2050 0 1 {name=l245 lab=a}
-C {lab_pin.sym} 2800 2110 0 1 {name=l246 lab=VSS}
-T {wire} 2840 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2340 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2310 0 1 {name=l247 lab=b}
-C {lab_pin.sym} 0 2370 0 1 {name=l248 lab=VSS}
-T {wire} 40 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2340 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 2310 0 1 {name=l249 lab=d}
-C {lab_pin.sym} 400 2370 0 1 {name=l250 lab=VSS}
-T {wire} 440 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2340 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 2310 0 1 {name=l251 lab=vr}
-C {lab_pin.sym} 800 2370 0 1 {name=l252 lab=VSS}
-T {wire} 840 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2340 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 2310 0 1 {name=l253 lab=oa}
-C {lab_pin.sym} 1200 2370 0 1 {name=l254 lab=VSS}
-T {wire} 1240 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2340 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2310 0 1 {name=l255 lab=ob}
-C {lab_pin.sym} 1600 2370 0 1 {name=l256 lab=VSS}
-T {wire} 1640 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2340 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 2310 0 1 {name=l257 lab=xa}
-C {lab_pin.sym} 2000 2370 0 1 {name=l258 lab=VSS}
-T {wire} 2040 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 2340 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 2310 0 1 {name=l259 lab=xb}
-C {lab_pin.sym} 2400 2370 0 1 {name=l260 lab=VSS}
-T {wire} 2440 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 2340 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 2310 0 1 {name=l261 lab=q}
-C {lab_pin.sym} 2800 2370 0 1 {name=l262 lab=VSS}
-T {wire} 2840 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 1 {name=l263 lab=qb}
-C {lab_pin.sym} 0 2630 0 1 {name=l264 lab=VSS}
-T {wire} 40 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2600 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 2570 0 1 {name=l265 lab=OUTL}
-C {lab_pin.sym} 400 2630 0 1 {name=l266 lab=VSS}
-T {wire} 440 2640 0 0 0.2 0.2 {}
