@@ -16,12 +16,12 @@ pmos = nmos
 mirror_unit = nmos(2, 4, "IB", "IB", "VSS")
 bias_n = [mirror_unit] * 4 + [nmos(2, 4, "pb", "IB", "VSS"), nmos(4, 1, "vm", "vm", "VSS"), nmos(4, 1, "vr", "vr", "vm")]
 tails = [nmos(2, 4, "st", "IB", "VSS")] * 3 + [nmos(2, 4, "s2", "IB", "VSS")] * 2
-loads = [pmos(4, 4, "pb", "pb", "AVDD"), pmos(4, 4, "vr", "pb", "AVDD"), pmos(4, 2, "d", "d", "AVDD"),
-         pmos(4, 2, "o", "d", "AVDD"), pmos(1, 4, "a", "a", "AVDD"), pmos(1, 4, "b", "b", "AVDD")]
+loads = [pmos(4, 4, "pb", "pb", "AVDD"), pmos(4, 4, "vr", "pb", "AVDD"), pmos(1, 4, "a", "a", "AVDD"),
+         pmos(1, 4, "b", "b", "AVDD"), pmos(4, 2, "d", "d", "AVDD"), pmos(4, 2, "o", "d", "AVDD")]
 
-# input pair in halves, a b b a, then the second stage's pair
+# input pair in halves, a b b a, between the second stage's pair
 half_a, half_b = nmos(1.5, 0.45, "d", "vr", "st"), nmos(1.5, 0.45, "o", "X", "st")
-pair = [half_a, half_b, half_b, half_a, nmos(1, 0.45, "a", "o", "s2"), nmos(1, 0.45, "b", "vr", "s2")]
+pair = [nmos(1, 0.45, "b", "vr", "s2"), half_a, half_b, half_b, half_a, nmos(1, 0.45, "a", "o", "s2")]
 zero = [nmos(0.6, 0.45, "X", "AZ", "o"), nmos(0.3, 0.45, "X", "AZB", "X")]
 
 # strongarm latch and set inverters
@@ -44,9 +44,9 @@ output_p = [pmos(2, 0.4, "OUTL", "qn", "DVDD")]
 ROWS = [mos_row(with_taps(bias_n), N, "VSS"), mos_row(with_taps(tails), N, "VSS"),
         mos_row(with_taps(loads), P, "AVDD"), mos_row(with_taps(pair), N, "VSS"),
         flipped(mos_row(with_taps(zero), N, "VSS")),
-        row_of([mos_row(with_taps(latch_n), N, "VSS"), mos_row(with_taps(hold_n), N, "VSS")]),
-        row_of([mos_row(with_taps(latch_p), P, "AVDD"), mos_row(with_taps(hold_p), P, "AVDD"),
-                mos_row(with_taps(output_p), P, "DVDD")])]
+        row_of([mos_row(with_taps(hold_n), N, "VSS"), mos_row(with_taps(latch_n), N, "VSS")]),
+        row_of([mos_row(with_taps(output_p), P, "DVDD"), mos_row(with_taps(hold_p), P, "AVDD"),
+                mos_row(with_taps(latch_p), P, "AVDD")])]
 
 
 # ca and cb in a checkerboard, which puts both centroids in the middle, inside a ring of dummies
@@ -65,14 +65,26 @@ def edge_first(nets):
     return sorted(nets, key=lambda net: ({"X": 0, "": 1, "VSS": 2}.get(net, 3), net))
 
 
+# the preamp's high-impedance outputs and the latch's nodes keep a free track either side, since
+# coupling between neighbours slowed the preamp enough to move the trip between the two ramp
+# rates of the bench, and doubled the latch's switched charge
+SPACED = {"X", "d", "o", "a", "b", "oa", "ob", "xa", "xb", "dum", "set"}
+
+
 def column(rows, side, level):
     part, channels, pins, y = Block(), [], [], 0.0
     for index in range(len(rows) + 1):
         below = edge_first({p[0] for p in rows[index - 1].pins if p[3]}) if index else []
         above = edge_first({p[0] for p in rows[index].pins if not p[3]})[::-1] if index < len(rows) else []
         nets = [(net, True) for net in below] + [(net, False) for net in above]
-        channels.append({key: y + 0.6 + k * TRACK_PITCH for k, key in enumerate(nets)})
-        y += max(ROW_GAP, 1.2 + TRACK_PITCH * max(len(nets) - 1, 0))
+        places, place = {}, 0
+        for k, key in enumerate(nets):
+            if k and (key[0] in SPACED or nets[k - 1][0] in SPACED):
+                place += 1
+            places[key] = place
+            place += 1
+        channels.append({key: y + 0.6 + place * TRACK_PITCH for key, place in places.items()})
+        y += max(ROW_GAP, 1.2 + TRACK_PITCH * max(place - 1, 0))
         if index < len(rows):
             box = rows[index].bbox()
             start = len(part.pins)
@@ -101,13 +113,17 @@ for net, track_y, _ in list(left_reach) + list(right_reach):
     spans[net] = min(low, track_y), max(high, track_y)
 spans["CLKB"] = (spans["CLK"][1] + 1.5, spans["CLK"][1] + 1.5)
 
+# the spaced nets take one spine column each, with an empty column either side
 columns, column_of = [None], {"X": 0}
-for net in sorted(spans, key=lambda name: spans[name][0]):
-    if net == "X":
-        continue
+for net in ("o", "a", "b", "d", "oa", "ob", "xa", "xb", "dum", "set"):
+    columns += [None, None]
+    column_of[net] = len(columns) - 1
+columns.append(None)
+for net in sorted(set(spans) - SPACED, key=lambda name: spans[name][0]):
     low, high = spans[net]
-    k = 1
-    while k < len(columns) and any(low < end + 1.0 and high > start - 1.0 for start, end in columns[k]):
+    k = 0
+    while k < len(columns) and (columns[k] is None or any(low < end + 1.0 and high > start - 1.0
+                                                          for start, end in columns[k])):
         k += 1
     if k == len(columns):
         columns.append([])
