@@ -354,3 +354,27 @@ capacitor rows would have put the canceller's tracks over the pair's gate tracks
 upper row as CC then CS ran DRV over half of the pair (1.7 fF to IN), so both were dropped. Each trim
 bit now couples about 0.06 fF into IN and 0.12 fF into VREF beyond its own plate, and DRV 0.74 and
 0.35 fF (``signoff extract`` of the integrator, coupling capacitors read from its netlist).
+
+Comparator layout: wiring load on the preamp and latch nodes
+------------------------------------------------------------
+
+The first extracted comparator failed its line and slope rows. At tt the bench counted five window
+errors (two at ss_cold), the strobe-to-COMP delay rose from 0.94 to 6.6 ns against the schematic,
+the current from 30.6 to 54.2 uA, and OUTL sagged to 1.04 V while held. The wiring ran the
+preamp output, the second stage's outputs and the latch nodes on long neighbouring tracks and
+spines, which gave the preamp output 29 fF (3 fF estimated) and the latch nodes 75 and 65 fF, with
+35 fF between them. The slow preamp output made each first-pass trip land 2.4 counts late, so the
+second pass found the trip more than 2 mV lower and rejected it. Spacing the preamp's nets alone
+left two window errors, because the latch nodes stayed loaded. Every sensitive net (X, the preamp
+and second-stage outputs and the latch's internal nodes) now has a free track on each side and a
+spine of its own with an empty one beside it, and its devices sit at the row ends nearest the
+spines. The preamp output then carries 10.9 fF and the latch nodes about 20 fF, and the comparator's
+own configuration passed at every corner and in eight mismatch samples.
+
+Whole-chain decks with KLU
+--------------------------
+
+KLU took about a fifth off a whole-chain line at tt, but with it the operating point of the third
+mismatch sample of the conversion failed after gmin and source stepping and the transient
+fallback, where ngspice's default solver found it by dynamic gmin stepping (an ``op`` of that
+sample's deck with and without the option). The channel's configuration uses the default solver.
