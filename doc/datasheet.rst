@@ -423,6 +423,10 @@ shifters are schematics.
      - 210.6 x 92.4
      - 19,449
      - signoff/ramp.toml
+   * - Comparator
+     - 111.0 x 91.7
+     - 10,177
+     - signoff/comparator.toml
 
 Integrator
 ~~~~~~~~~~
@@ -493,6 +497,26 @@ and met inl_ramp on the extracted layout at every corner (0.00014 to 0.00020 % F
    :width: 80%
 
    Ramp layout, rendered from its GDS by ``make plot``.
+
+Comparator
+~~~~~~~~~~
+
+Ca and Cb are sixteen 6 um MIM units in a checkerboard, so both centroids lie at the centre, inside
+a ring of twenty dummies with both plates on VSS. The summing node X leaves the array on TopMetal2
+over a dummy and has the spine nearest the transistors to itself, and every wire that crosses it
+carries a steady net, so no shield is needed. The preamp's input pair is drawn as four halves in
+the order A B B A. The preamp output, the second stage's outputs and the latch's internal nodes
+each have a free track on both sides and a spine of their own, because their wiring load set the
+delay and the current (see the design failure notes). The extracted comparator takes 3.7 to 9.2 ns
+from strobe to COMP over the corners, against 0.9 to 2.2 ns on the schematic, and 36 to 39 uA. Its
+own configuration (``signoff run signoff/comparator.toml``) passed DRC with no violation and LVS with
+a match, and met its rows on the extracted layout at every corner and in eight mismatch samples at
+tt: line residual 0.018 to 0.050 mV against 0.78 mV, slope 0.99944 to 1.00168, no hold error.
+
+.. figure:: comparator_layout.png
+   :width: 60%
+
+   Comparator layout, rendered from its GDS by ``make plot``.
 
 Real-number model
 -----------------
