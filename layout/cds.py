@@ -1,7 +1,7 @@
 import sys
 
 from draw import (M1, M2, M4, M5, TM1, TM2, VIAS, METALS, Block, capacitor, column, common_centroid, draw_spines,
-                  flipped, layout, mos_row, pcell, row_of, spines, um, unit_array, write)
+                  flipped, layout, mos_row, pcell, resistor, row_of, spines, um, unit_array, write)
 import pya
 
 SIDE, PITCH = 12.86, 14.7
@@ -23,14 +23,6 @@ def plates():
                     if not (abs(shape.center().x - exit_x) < 1e-6
                             and (abs(shape.center().y + 2.6) < 1e-6 or (layer == METALS[TM2] and shape.bottom < -3)))]
     block.pins = [pin for pin in block.pins if pin[0] != "IN"]
-    return block
-
-
-def resistor(low, high, length):
-    block = Block()
-    block.inst(pcell("rppd", w=um(0.5), l=um(length), b="0"), pya.DTrans(3, False, 0, 0.5))
-    block.pin(low, -0.28, 0.25, M1, True)
-    block.pin(high, length + 0.28, 0.25, M1, True)
     return block
 
 
@@ -62,7 +54,7 @@ LEFT = [mos_row(switches_n, N, "VSS"), mos_row(switches_p, P, "AVDD"),
         mos_row([TAP, m3, m4, m4, m3, TAP, m6, TAP], P, "AVDD"),
         mos_row([TAP, mt, mb, mt, TAP], N, "VSS"),
         mos_row([TAP, m7, TAP, m7, TAP], N, "VSS"),
-        resistor("O1", "CZ", 12)]
+        resistor(12, "O1", "CZ")]
 
 
 left, left_reach, sum_pins, _, _ = column(LEFT, -1, M2, keep_out=("SUM",))

@@ -1,7 +1,7 @@
 import sys
 
 from draw import (M2, M4, METALS, VIAS, STUB, TRACK, SPINE, TRACK_PITCH, SPINE_PITCH, ROW_GAP, Block,
-                  common_centroid, flipped, mos_row, row_of, unit_array, with_taps, write)
+                  common_centroid, draw_spines, flipped, mos_row, row_of, unit_array, with_taps, write)
 
 P, N = "p", "n"
 
@@ -119,7 +119,7 @@ for net in ("o", "a", "b", "d", "oa", "ob", "xa", "xb", "dum", "set"):
     columns += [None, None]
     column_of[net] = len(columns) - 1
 columns.append(None)
-for net in sorted(set(spans) - SPACED, key=lambda name: spans[name][0]):
+for net in sorted(set(spans) - SPACED, key=lambda name: (spans[name][0], name)):
     low, high = spans[net]
     k = 0
     while k < len(columns) and (columns[k] is None or any(low < end + 1.0 and high > start - 1.0
@@ -135,13 +135,7 @@ chip = Block()
 chip.add(transistors, 0, 0)
 chip.add(capacitors, offset, 0)
 spine_x = {net: 1.5 + k * SPINE_PITCH for net, k in column_of.items()}
-for net, (low, high) in spans.items():
-    chip.box(METALS[M4], spine_x[net] - SPINE / 2, low - 0.3, spine_x[net] + SPINE / 2, high + 0.3)
-for reach, sign, dx in ((left_reach, -1, 0), (right_reach, 1, offset)):
-    for (net, track_y, level), far in reach.items():
-        x, end = spine_x[net], sign * far + dx
-        chip.box(METALS[level], min(x, end) - 0.15, track_y - TRACK / 2, max(x, end) + 0.15, track_y + TRACK / 2)
-        chip.square(VIAS[min(level, M4)][0], x, track_y, 0.19)
+draw_spines(chip, spine_x, spans, left_reach, right_reach, offset)
 
 PORTS = "AVDD VSS VCDS VRAMP AZ AZB CLK CLKB CLR IB DVDD OUTL".split()
 write("comparator", chip, [(net, spine_x[net], sum(spans[net]) / 2) for net in PORTS], sys.argv[1])

@@ -300,6 +300,14 @@ def draw_spines(block, spine_x, spans, left_reach, right_reach, offset):
             block.square(VIAS[min(level, M4)][0], x, track_y, 0.19)
 
 
+def resistor(length, left, right):
+    block = Block()
+    block.inst(pcell("rppd", w=um(0.5), l=um(length), b="0"), pya.DTrans(3, False, 0, 0.5))
+    block.pin(left, -0.28, 0.25, M1, True)
+    block.pin(right, length + 0.28, 0.25, M1, True)
+    return block
+
+
 def write(name, block, labels, path):
     top = layout.create_cell(name)
     text = layout.layer(50, 25)

@@ -1,7 +1,7 @@
 import sys
 
 from draw import (M1, M2, M3, M4, M5, METALS, VIAS, STUB, TRACK, SPINE, TRACK_PITCH, SPINE_PITCH, ROW_GAP, Block,
-                  common_centroid, mos_row, pcell, um, unit_array, write)
+                  common_centroid, mos_row, pcell, resistor, um, unit_array, write)
 import pya
 
 P, N, TAP = "p", "n", ("tap",)
@@ -26,14 +26,6 @@ def mirror_rows():
         order = [TAP, units[0], TAP, units[1], units[2], TAP, units[3], TAP, units[4], units[5], TAP, units[6], TAP]
         rows.append(mos_row(order, P, "AVDD"))
     return rows
-
-
-def resistor(length, left, right):
-    block = Block()
-    block.inst(pcell("rppd", w=um(0.5), l=um(length), b="0"), pya.DTrans(3, False, 0, 0.5))
-    block.pin(left, -0.28, 0.25, M1, True)
-    block.pin(right, length + 0.28, 0.25, M1, True)
-    return block
 
 
 def stack_rows(rows):
