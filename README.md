@@ -19,9 +19,10 @@ one node and decides with an auto-zeroed single-pair preamp at the level stored 
 output sits at its reset level, so every trip is taken at one input level. The conversion gain is
 G_cds / CF x Ca / Cb x f_clk x Cramp / Iramp, 1280 codes/pC at CF = 0.5 pF and x1.
 
-The integrator is drawn (layout/integrator.py places the kit's PCells and draws its wires) and is
-simulated from its extracted layout in every bench. The other blocks are simulated from their
-schematics with estimated wire loads.
+The integrator, the CDS stage, the ramp and the comparator are drawn (each script under layout/
+places the kit's PCells and draws its own wires) and are simulated from their extracted layouts in
+every bench. The LPF, the bias and the level shifters are schematics, and the channel adds an
+estimated routing load between the blocks.
 
 ## Results
 
@@ -164,11 +165,12 @@ flags, and the analog trip time where COMP rises before VALID:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, builds the logic for d_cosim, takes the control through the OpenROAD flow, extracts the integrator and runs the whole-chain conversion at the typical corner |
-| `make test` | builds everything, runs the measurement tests and the logic range-end test, then `signoff run` on each configuration in signoff/ |
+| `make` | netlists the schematics, builds the logic for d_cosim, takes the control through the OpenROAD flow, extracts the drawn blocks and runs the whole-chain conversion at the typical corner |
+| `make test` | builds everything, runs the measurement tests and the logic range-end test, then `signoff run` on each configuration in signoff/, the channel on six cores beside the drawn blocks on two |
 | `make flow` | takes the control through the kit's stock OpenROAD flow (flow/logic_flow.py) and writes its power over one line for the power bench |
-| `make layout` | draws the integrator into build/gds/integrator.gds |
-| `make plot` | renders the layout into doc/integrator_layout.png |
+| `make layout` | draws the integrator, CDS stage, ramp and comparator into build/gds/ (the scripts under layout/) |
+| `make extracted` | extracts each drawn block with Magic and merges the fingers of each device (build/merged/) |
+| `make plot` | renders each layout into doc/BLOCK_layout.png |
 | `make model-sweep` | runs the model bench at tt, then the real-number model over 0 to 0.8 pC at every GAIN, writing build/model/sweep.csv and its INL |
 | `make plots` | draws the datasheet's curves from a signoff run folder and the model sweep (PLOT_RUN, PLOT_SWEEP, PLOT_OUT) |
 | `make datasheet-tables` | writes doc/characteristics.rst from a signoff run folder (SHEET_RUN, RUN_NAME) |
