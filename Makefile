@@ -56,16 +56,20 @@ rtl-test: build/rtl/range_ends.vvp
 	vvp -n $< | tee build/rtl/range_ends.log
 	@grep -q ' 0 failed' build/rtl/range_ends.log
 
-# the channel takes six cores and the drawn blocks, one after another, the other two
-BLOCK_CONFIGS := $(filter-out signoff/bulroic.toml,$(CONFIGS))
+# the channel's over-range lines, the channel and the drawn blocks run side by side, so that the
+# two longest lines start at once
+CHANNEL_CONFIGS := signoff/bulroic.toml signoff/range.toml
+BLOCK_CONFIGS := $(filter-out $(CHANNEL_CONFIGS),$(CONFIGS))
 
 signoff: netlist rtl flow extracted
 	@mkdir -p build
 	@status=0; \
-	signoff run signoff/bulroic.toml -j 6 > build/signoff_bulroic.log 2>&1 & channel=$$!; \
+	signoff run signoff/range.toml -j 2 > build/signoff_range.log 2>&1 & range=$$!; \
+	signoff run signoff/bulroic.toml -j 4 > build/signoff_bulroic.log 2>&1 & channel=$$!; \
 	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 2 || status=1; done; \
+	wait $$range || status=1; \
 	wait $$channel || status=1; \
-	cat build/signoff_bulroic.log; \
+	cat build/signoff_range.log build/signoff_bulroic.log; \
 	exit $$status
 
 # the crossings are recorded in doc/crossings.rst and gate nothing, since CI runs signoff/*.toml only
