@@ -163,30 +163,40 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        passed.
      - serious
      - Row model_net_75 holds the model's dark-subtracted 75 % conversion to 768 codes within
-       5 % at tt, and the shorted CDS input unit is planted against it.
-     - The fault cds_unit_on_model, which reruns the model bench at tt. Its CI run had not ended
-       at the stop, so its catch is not yet shown. The row read 768 and 769 codes at ss_hot and tt
-       in the CI run on commit 8b9b509.
+       5 % at tt, and a slip in the ramp's bias (one of the four sink units of IBRAMP with its
+       drain on VSS, so the ramp runs at three quarters of its rate) is planted against it and
+       against the conversion-gain row. The shorted CDS unit of the first cut could no longer
+       reach the simulations once the CDS stage was drawn.
+     - The faults ramp_bias_on_model, which reruns the model bench at tt, and ramp_bias_on_gain.
+       model_net_75 read 775 codes at tt in a ``signoff sim`` of the model bench before the
+       comparator was drawn; the CI run's figures and catches are in the README.
    * - DR13
      - Two conversion mismatch samples stopped on "timestep too small" at the comparator's idle
        clear.
      - serious
-     - The idle timer is gone. The control clears the hold latch with CLR, and the decks start
-       with every phase at its reset level from the operating point on.
-     - conversion_mismatch. In the CI run on commit 8b9b509 all four samples converted (net 111,
-       109, 109 and 108), and sample 1 misses the 110 limit because the cosim's 10 ns tick reads
-       the first line early, so the row stands in signoff/pending.
+     - The idle timer is gone and the control clears the hold latch with CLR. The decks start
+       from an operating point with every reset phase high, because d_cosim holds its outputs at
+       zero there and the harness now inverts the phases that are high in reset, and the logic's
+       clock runs inside the cosim at a 10 ns tick with a 10 ns output delay (Design failures,
+       sections Operating point at ff_cold and Cosim tick).
+     - conversion_mismatch and the conversion at ff_cold. A run of the channel's
+       configuration on commit e289ea0, outside CI, read net 105, 105, 105 and 104 in the four
+       samples and 104 to 105 at the four corners.
    * - DR14
      - out_swing_high judged only on small lines, ota_noise read through the gain from VREF_INT,
        the canceller's switched plates over part of the input pair, the bias bench loading 8 of
        the ramp's 32 input units, and CI over its time.
      - minor
      - The feedthrough bench adds a 0.78 pC line, the OTA noise is read with every CF bank on,
-       the bias bench loads all 32 units, and CI is kept within 60 minutes. The integrator's
-       shield goes with the drawing of the other blocks.
+       the bias bench loads all 32 units, and the canceller and its drive capacitor lie over the
+       resistor chain and the bias row, with the input pair under the VSS-plated capacitors and a
+       VSS metal3 band over the pair where their pins cross. CI runs the over-range lines, the
+       channel and the drawn blocks side by side.
      - Row out_swing_high (2.30 V at tt, 2.475 V at ff_cold against 2.5 V), row ota_noise (5.70
-       nV/rtHz at ss_hot, 6.13 before), the bias rows, and the README's CI time. The shield is
-       not drawn yet, so the integrator's layout is as before.
+       nV/rtHz at ss_hot, 6.13 before), the bias rows, signoff/integrator.toml on the moved
+       layout (DRC and LVS clean, pm_reset 69.2 to 75.2 deg), the extracted coupling of each trim
+       bit (about 0.06 fF into IN and 0.12 fF into VREF beyond its own plate), and the README's CI
+       time.
    * - DR15
      - A row on the raw spread of the trip level would fail on the Ca/Cb ratio, which is only a
        gain term.
