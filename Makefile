@@ -56,8 +56,8 @@ rtl-test: build/rtl/range_ends.vvp
 	vvp -n $< | tee build/rtl/range_ends.log
 	@grep -q ' 0 failed' build/rtl/range_ends.log
 
-# the channel's over-range lines, the channel and the drawn blocks run side by side, so that the
-# two longest lines start at once
+# the channel's over-range lines, the channel and the drawn blocks run side by side on nine
+# threads, a little over the eight cores, so that the two longest lines start at once
 CHANNEL_CONFIGS := signoff/bulroic.toml signoff/range.toml
 BLOCK_CONFIGS := $(filter-out $(CHANNEL_CONFIGS),$(CONFIGS))
 
@@ -66,7 +66,7 @@ signoff: netlist rtl flow extracted
 	@status=0; \
 	signoff run signoff/range.toml -j 2 > build/signoff_range.log 2>&1 & range=$$!; \
 	signoff run signoff/bulroic.toml -j 4 > build/signoff_bulroic.log 2>&1 & channel=$$!; \
-	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 2 || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 3 || status=1; done; \
 	wait $$range || status=1; \
 	wait $$channel || status=1; \
 	cat build/signoff_range.log build/signoff_bulroic.log; \

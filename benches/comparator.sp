@@ -9,10 +9,10 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddl}
 vcmp avddc 0 {vdd}
 
-* each line of 2.46 us: auto-zero to 0.4 us, CDS output to its level by 0.55 us, pedestal
+* each line of 2.9 us: auto-zero to 0.4 us, CDS output to its level by 0.55 us, pedestal
 * step at 0.6 us, clear released at 0.65 us, ramp released at 0.7 us, strobes from 0.71 us
 * to 0.115 us before the line's end, where the clear and the ramp reset return
-.param tline=2.46u
+.param tline=2.9u
 vaz az_s 0 pulse(0 {vddl} 0 0.1n 0.1n 0.4u {tline})
 vclr clr_s 0 pulse({vddl} 0 0.65u 0.1n 0.1n {tline - 0.75u} {tline})
 vclock clock 0 pulse(0 {vddl} 0.71u 0.1n 0.1n 9.9n 20n)
@@ -53,9 +53,11 @@ cramp ramp 0 4p
 sreset start ramp reset 0 ramp_reset
 
 * First pass: the fast part ends 27 mV short of the ideal trip and the ramp runs on at 1 mV a
-* count. Second pass: 1 mV a count from 18.5 mV and 0.1 mV a count from 3.5 mV short of the
-* first pass's trip, and a trip within 15 counts of the slow part counts as unresolved. The
-* fast part lifts the CDS output by a few mV through Ca and 10 kOhm, hence the 15 mV between.
+* count. Second pass: 1 mV a count from 21 mV and 0.1 mV a count from 6 mV short of the first
+* pass's trip, and a trip within 15 counts of the slow part counts as unresolved. The drawn
+* comparator's first-pass trip lands up to about 3 mV late, because its preamp output is slower
+* than the schematic's. The fast part lifts the CDS output by a few mV through Ca and 10 kOhm,
+* hence the 15 mV between.
 .param vt1={0.65 + 2.2 - vin1 - 12m} vt2={0.65 + 2.2 - vin2 - 12m} vt3={0.65 + 2.2 - vin3 - 12m}
 .param vt4={0.65 + 2.2 - vin4 - 12m} vt5={0.65 + 2.2 - vin5 - 12m} fast=20 mid=0.212 slow=0.212
 vtarget target 0 pwl(0 {vt1} {tline} {vt1} {tline + 1n} {vt2} {2 * tline} {vt2} {2 * tline + 1n} {vt3}
@@ -84,7 +86,7 @@ let vin = vector(5)
 let trip = vector(5)
 let coarse = vector(5)
 let result = vector(6) * 0
-let period = 2.46e-6
+let period = 2.9e-6
 
 let pass = 1
 while pass <= 2
@@ -127,7 +129,7 @@ while pass <= 2
       else
         let vin[n - 1] = vc
         let trip[n - 1] = (vk - v0) * 1e3
-        if vk - v0 lt coarse[n - 1] - 2e-3
+        if vk - v0 lt coarse[n - 1] - 4.5e-3
           let result[2] = result[2] + 1
         end
       end
@@ -164,11 +166,11 @@ while pass <= 2
     meas tran vb find v(ramp) at=$&t_b
     let result[5] = (312.5e-9 * 0.4e-6 / (vb - va) - 4e-12) * 1e15
 
-    let v1 = 0.65 + coarse[0] - 3.5e-3
-    let v2 = 0.65 + coarse[1] - 3.5e-3
-    let v3 = 0.65 + coarse[2] - 3.5e-3
-    let v4 = 0.65 + coarse[3] - 3.5e-3
-    let v5 = 0.65 + coarse[4] - 3.5e-3
+    let v1 = 0.65 + coarse[0] - 6e-3
+    let v2 = 0.65 + coarse[1] - 6e-3
+    let v3 = 0.65 + coarse[2] - 6e-3
+    let v4 = 0.65 + coarse[3] - 6e-3
+    let v5 = 0.65 + coarse[4] - 6e-3
     alterparam vt1=$&v1
     alterparam vt2=$&v2
     alterparam vt3=$&v3
