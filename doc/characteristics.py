@@ -11,8 +11,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-HARNESSES = ("benches/chain.spice", "benches/frontend.spice")
-EXTRACTED = "extracted integrator, schematic blocks"
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed|measured|not measured)\b")
 
 
@@ -39,7 +37,7 @@ def load_config(path):
     own = read_toml(path)
     parts = [read_toml(root / own["include"]), own] if "include" in own else [own]
 
-    specs, benches, extracted, corners = {}, {}, set(), []
+    specs, benches, extracted, corners = {}, {}, [], []
     for part in parts:
         corners += [corner["name"] for corner in part.get("corner", [])]
         for spec in part.get("spec", []):
@@ -49,8 +47,8 @@ def load_config(path):
         for bench in part.get("bench", []):
             benches[bench["name"]] = bench
         for cell in part.get("cell", []):
-            if "extracted" in cell:
-                extracted.add(cell["name"])
+            if "extracted" in cell and cell["name"] not in extracted:
+                extracted.append(cell["name"])
     return {"root": root, "specs": specs, "benches": benches, "extracted": extracted, "corners": corners}
 
 
@@ -70,15 +68,17 @@ def statements(text):
     return lines
 
 
-def instantiates_integrator(deck, root, seen):
+def instantiated(deck, root, seen):
+    """Names of the subcircuits that a deck and the project files it includes instantiate."""
     if deck in seen:
-        return False
+        return set()
     seen.add(deck)
     try:
         text = deck.read_text()
     except OSError as error:
         raise SheetError(f"cannot read deck {deck}: {error.strerror}") from None
 
+    cells = set()
     for line in statements(text):
         words = line.split()
         if words[0].lower() in (".include", ".inc") and len(words) > 1:
@@ -88,21 +88,18 @@ def instantiates_integrator(deck, root, seen):
                 relative = target.resolve().relative_to(root).as_posix()
             except ValueError:
                 continue
-            if relative in HARNESSES:
-                return True
-            # build/ holds generated netlists, which never hold the integrator's instance
+            # build/ holds generated netlists, which define cells but place none of the bench's own
             if relative.startswith("build/"):
                 continue
-            if instantiates_integrator(target.resolve(), root, seen):
-                return True
+            cells |= instantiated(target.resolve(), root, seen)
         elif words[0][0] in "xX":
             names = [word for word in re.sub(r"\{[^}]*\}", "", line).split() if "=" not in word]
-            if names[-1] == "integrator":
-                return True
-    return False
+            cells.add(names[-1])
+    return cells
 
 
 def source(spec, config):
+    """The drawn blocks that a row's bench simulates extracted, or the model, the logic or the schematics."""
     bench_name = spec["figure"].split(".")[0]
     if bench_name == "model":
         return "model"
@@ -112,10 +109,11 @@ def source(spec, config):
     if bench is None:
         return ""
     if "command" in bench:
-        integrator = "integrator" in bench.get("cell", [])
+        cells = set(bench.get("cell", []))
     else:
-        integrator = instantiates_integrator((config["root"] / bench["deck"]).resolve(), config["root"], set())
-    return EXTRACTED if integrator and "integrator" in config["extracted"] else "schematic"
+        cells = instantiated((config["root"] / bench["deck"]).resolve(), config["root"], set())
+    drawn = [name for name in config["extracted"] if name in cells]
+    return "extracted " + ", ".join(drawn) if drawn else "schematic"
 
 
 # run folder
@@ -262,8 +260,8 @@ def render(command, run_text, verdict, corners, rows):
             f"taken over the corners {listed(corners)}, and over the supply and temperature "
             "points of a row that sweeps them. Typ is the value at tt, and the worst of them where a row "
             "has several at tt. A mismatch row gives its least and greatest sample at tt. The source says "
-            "whether a figure comes from the real-number model, the logic, the schematics, or the extracted "
-            "integrator with every other block as a schematic.", 100),
+            "whether a figure comes from the real-number model, the logic or the schematics, or names the "
+            "drawn blocks that its bench simulates extracted, with every other block as a schematic.", 100),
         "",
         ".. list-table:: Electrical characteristics",
         "   :header-rows: 1",

@@ -38,6 +38,10 @@ CONFIG = """include = "signoff/bulroic.limits.toml"
 name = "integrator"
 extracted = "build/merged/integrator.spice"
 
+[[cell]]
+name = "cds"
+extracted = "build/merged/cds.spice"
+
 [[bench]]
 name = "conversion"
 deck = "benches/conversion.sp"
@@ -71,7 +75,7 @@ about = "Conversion gain drift"
 """
 
 DECKS = {
-    "chain.spice": ".include $ROOT/spice/channel.spice\n",
+    "chain.spice": ".include $ROOT/spice/channel.spice\n.include $ROOT/build/xschem/cds.spice\n",
     "conversion.sp": "bulroic whole chain\n.include $ROOT/benches/chain.spice\n.end\n",
     "loop_reset.sp": "bulroic reset loop\nxint avdd 0 in out fb vref ib rst rstb\n+ vpos vcal integrator\n.end\n",
     "inl_ramp.sp": "bulroic ramp\nxdut avdd 0 vramp ib rrst rrstb vramp0 ramp\nxrow g far panel_pixel q={1 * qstep}\n.end\n",
@@ -80,9 +84,20 @@ DECKS = {
 PHASE_MARGINS = [("tt", 75.5), ("ss_hot", 74.7), ("ss_cold", 72.5), ("ff_cold", 69.3)]
 
 
+CHANNEL = """.subckt channel avdd vss in comp
+xint avdd vss in out out vref ib rst rstb vpos vcal integrator
+xcds avdd vss out vcds vcds sum vref ib s1 s1b sin sinb
++ en0 en1 en2 cds
+xramp avdd vss vramp ib rrst rrstb vramp0 ramp
+.ends channel
+"""
+
+
 def project(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "benches").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "channel.spice").write_text(CHANNEL)
     (tmp_path / "signoff" / "bulroic.limits.toml").write_text(LIMITS)
     (tmp_path / "signoff" / "bulroic.toml").write_text(CONFIG)
     for name, text in DECKS.items():
@@ -153,10 +168,17 @@ def test_source_labels(tmp_path):
     assert code == 0
     found = table(text)
     assert found["model_agreement"][-1] == "model"
-    assert found["conversion_mismatch"][-1] == "extracted integrator, schematic blocks"
-    assert found["pm_reset"][-1] == "extracted integrator, schematic blocks"
-    assert found["gain_drift"][-1] == "extracted integrator, schematic blocks"
+    assert found["conversion_mismatch"][-1] == "extracted integrator, cds"
+    assert found["pm_reset"][-1] == "extracted integrator"
+    assert found["gain_drift"][-1] == "extracted integrator"
     assert found["inl_ramp"][-1] == "schematic"
+
+
+def test_missing_include_fails(tmp_path):
+    config = project(tmp_path)
+    (tmp_path / "spice" / "channel.spice").unlink()
+    code, _ = generate(tmp_path, config, run_folder(tmp_path, [("pm_reset", "tt", 70)]))
+    assert code == 1
 
 
 @pytest.mark.parametrize("value", ["1O2", "nan", ""])
