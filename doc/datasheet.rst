@@ -114,15 +114,15 @@ The budgets add to 1.42 mW against the specification's limit of 3.0 mW at typica
 budget at Cdet = 50 pF and 27 C is about 2000 e- rms, led by the integrator OTA's white noise
 (1550 e-) and the line resistance (1000 e-).
 
-The comparator and ramp were redesigned after the CI run that the electrical characteristics
-come from. Their block figures below are from ``signoff sim signoff/bulroic.toml BENCH --corner
-CORNER`` runs on this revision, with the ramp and comparator as schematics and the bench named in
-the last column. The comparator bench converts five lines on one comparator, with VCDS held at
-0.65, 1.0, 1.4, 1.8 and 2.2 V, each after its own auto-zero, and resolves the ramp level at each
-trip to 0.1 mV. The trip, taken as the ramp's rise above its held level, follows
-(Ca/Cb) (VCDS at auto-zero - VCDS) plus an offset of 0.3 to 3.4 mV in these runs.
+The figures of the drawn comparator and ramp below come from their own configurations
+(signoff/comparator.toml and signoff/ramp.toml, extracted layouts) in the CI run of commit 57c433e,
+except where the last column names another run. The comparator bench converts five lines on one
+comparator, with VCDS held at 0.65, 1.0, 1.4, 1.8 and 2.2 V, each after its own auto-zero, and
+resolves the ramp level at each trip to 0.1 mV. The trip, taken as the ramp's rise above its held
+level, follows (Ca/Cb) (VCDS at auto-zero - VCDS) plus an offset of 0.9 to 2.8 mV in trial runs at
+tt, ss_hot and ff_cold.
 
-.. list-table:: Comparator and ramp, block runs of this revision
+.. list-table:: Comparator and ramp, drawn blocks
    :header-rows: 1
    :widths: 38 28 14 20
 
@@ -130,24 +130,20 @@ trip to 0.1 mV. The trip, taken as the ramp's rise above its held level, follows
      - Result
      - Limit
      - Bench and corner
-   * - Trip level against VCDS, largest departure from the best-fit line
-     - 0.029 mV (tt), 0.044 mV (ss_hot), 0.032 mV (ss_cold), 0.041 mV (ff_cold)
-     - 0.78 mV
-     - comparator, each corner
-   * - The same, eight mismatch samples
-     - 0.013 to 0.058 mV
+   * - Trip level against VCDS, largest departure from the best-fit line, eight mismatch samples
+     - 0.016 to 0.048 mV
      - 0.78 mV
      - comparator, tt
    * - Slope of that line (Ca/Cb), eight mismatch samples
-     - 0.99966 to 1.00119
+     - 0.99946 to 1.00168
      - 0.997 to 1.003
      - comparator, tt
    * - Strobe to COMP delay
-     - 0.88 to 2.21 ns
+     - 3.95 to 9.18 ns
      - 20 ns
      - comparator, each corner
    * - Comparator supply while strobed, the 10 uA of IB included
-     - 30.7 to 32.0 uA
+     - 36.2 to 38.9 uA
      - 60 uA
      - comparator, each corner
    * - Hold latch set early, lost before the clear or left after it
@@ -155,25 +151,25 @@ trip to 0.1 mV. The trip, taken as the ramp's rise above its held level, follows
      - 0
      - comparator, each corner
    * - Comparator load on VRAMP during the conversion
-     - 220 to 266 fF
+     - 287 to 331 fF
      -
-     - comparator, each corner
+     - comparator, tt, ss_hot and ff_cold, trial runs of commit 57c433e's bench
    * - Ramp INL, 10 to 90 % of its span, best-fit line
-     - 0.00012 to 0.00019 % FS
+     - 0.00014 to 0.00020 % FS
      - 0.25 % FS
      - inl_ramp, each corner
    * - Ramp slope
-     - 1.5617 mV per count
+     - 646.6 counts per volt (1.547 mV per count)
      -
-     - ramp benches, tt
+     - ramp_slope, tt, extracted ramp (trial run)
    * - Pedestal step at the release
      - 50.2 to 51.0 mV (about 32 codes at tt, 29 to 36 over the corners)
      -
-     - inl_ramp, each corner
+     - inl_ramp, each corner, ramp schematic before it was drawn
    * - Ramp supply current
      - 10.3 uA
      -
-     - ramp benches
+     - ramp benches, ramp schematic before it was drawn
    * - Conversion gain from the block benches
      - 1280.4 to 1283.1 codes/pC
      - 1216 to 1344 codes/pC
