@@ -82,9 +82,9 @@ by count 1023 reads 1023 with OVR set, and a comparator that has already tripped
 starts (a charge of the wrong sign) reads 0 with UNR set.
 
 Lines up to twice full scale and of either sign are simulated on transistors at tt (rows
-range_over_* and range_under_*). The one-line bench converts any charge and prints its code and
+range_over_* and range_under_* of signoff/range.toml). The one-line bench converts any charge and prints its code and
 flags, and the analog trip time where COMP rises before VALID:
-`signoff sim signoff/bulroic.toml line --corner tt --at q=1.2p`.
+`signoff sim signoff/range.toml line --corner tt --at q=1.2p`.
 
 ## Commands
 
