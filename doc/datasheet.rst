@@ -370,8 +370,8 @@ Coded range
 At CF = 0.5 pF and x1 one code is 0.78 fC (4880 e-), and 0.08 pC reads 102 codes above the dark
 level. The pedestal step puts the dark level near 32 codes, with the comparator's offset on top,
 so the coded range ends near 0.77 pC, short of the 0.8 pC full scale of the integrator. In a
-``signoff sim`` run of the conversion bench at tt on this revision, the whole chain read 36 for the
-dark line and 139 for 0.08 pC, a net code of 103. A line that has not tripped the comparator by the
+the CI run of commit 57c433e, with the four drawn blocks extracted, the whole chain read 39 for the
+dark line and 144 for 0.08 pC at tt, a net code of 105 (104 and 105 at the other corners). A line that has not tripped the comparator by the
 1024th strobe reads 1023 with OVR set. A comparator that has already tripped at the first strobe (a
 charge of the wrong sign) reads 0 with UNR set, so that a saturated pixel never reads dark.
 
