@@ -179,9 +179,9 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        zero there and the harness now inverts the phases that are high in reset, and the logic's
        clock runs inside the cosim at a 10 ns tick with a 10 ns output delay (Design failures,
        sections Operating point at ff_cold and Cosim tick).
-     - conversion_mismatch and the conversion at ff_cold. A run of the channel's
-       configuration on commit e289ea0, outside CI, read net 105, 105, 105 and 104 in the four
-       samples and 104 to 105 at the four corners.
+     - conversion_mismatch and the conversion at ff_cold. The CI run of commit 57c433e read net
+       105, 105, 105 and 104 in the four samples and 104 to 105 at the four corners, with the four
+       drawn blocks extracted.
    * - DR14
      - out_swing_high judged only on small lines, ota_noise read through the gain from VREF_INT,
        the canceller's switched plates over part of the input pair, the bias bench loading 8 of
