@@ -378,3 +378,12 @@ KLU took about a fifth off a whole-chain line at tt, but with it the operating p
 mismatch sample of the conversion failed after gmin and source stepping and the transient
 fallback, where ngspice's default solver found it by dynamic gmin stepping (an ``op`` of that
 sample's deck with and without the option). The channel's configuration uses the default solver.
+
+Planted ramp-bias fault against the model row
+---------------------------------------------
+
+The planted slip of the ramp bias (one of the four sink units of IBRAMP with its drain on VSS) was
+caught by the conversion-gain row but not by model_net_75 in the CI run of commit 57c433e. It moves
+every code by a third, so the model's 75 % line passes code 1023 and the model bench stops with
+"the model's 75 % line is out of range", and signoff counts a stop as no catch. The fault stands in
+signoff/pending. A smaller slip that keeps the 75 % line inside the range is the next attempt.

@@ -49,8 +49,13 @@ The drawn blocks' own configurations, on their extracted layouts, all ended in S
 | signoff/ramp.toml | 19,449 | clean, match | inl_ramp 0.00014 to 0.00020 % FS (at most 0.25) |
 | signoff/comparator.toml | 10,177 | clean, match | line residual 0.016 to 0.048 mV in eight samples (at most 0.78), slope 0.99946 to 1.00168 (0.997 to 1.003), delay 3.95 to 9.18 ns (at most 20), 36.2 to 38.9 uA (at most 60), no hold error |
 
-signoff/range.toml ended in SIGNOFF PASS. The channel's configuration (signoff/bulroic.toml) and the
-CI run's end are described in the closing lines of this section.
+signoff/range.toml ended in SIGNOFF PASS. In signoff/bulroic.toml every spec row was met at every
+corner and in every mismatch run (model agreement 2 LSB at tt and 1 LSB at the other corners,
+model_net_75 775 codes at tt), and three of the four planted faults were caught. The fault
+ramp_bias_on_model was not: it moves every code by a third, the model bench then stops because the
+model's 75 % line passes code 1023, and a stop is no catch. That run therefore ended in SIGNOFF FAIL
+and CI exited 1 after 78 minutes. The fault now stands in signoff/pending, and no CI run has been
+made since that commit.
 
 ## Pins
 
@@ -119,8 +124,8 @@ on eight cores):
 | model at tt | 19.0 |
 
 The comparator's configuration took 2267 s for its twelve bench runs on three threads. The
-60-minute bound is not kept: signoff/range.toml ended about 52 minutes after the start and the
-channel's configuration was still running its model benches and faults then.
+60-minute bound is not kept: the run took 78 minutes, of which the channel's faults took 1129 s
+after its spec rows, the model fault rerunning the model bench at tt.
 
 ## Tools
 
