@@ -173,11 +173,11 @@ tt, ss_hot and ff_cold.
    * - Conversion gain from the block benches
      - 1280.4 to 1283.1 codes/pC
      - 1216 to 1344 codes/pC
-     - gain_drift, each corner
+     - gain_drift, each corner, schematics before the CDS stage and ramp were drawn
    * - Drift of that gain from its 27 C, 3.3 V value
      - 0.034 % or less
      - 2 %
-     - gain_drift, each corner
+     - gain_drift, each corner, schematics before the CDS stage and ramp were drawn
 
 The pedestal in codes moves with the MIM corner, because the step is a capacitor ratio while the
 slope follows the absolute value of Cramp.

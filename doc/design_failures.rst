@@ -387,3 +387,15 @@ caught by the conversion-gain row but not by model_net_75 in the CI run of commi
 every code by a third, so the model's 75 % line passes code 1023 and the model bench stops with
 "the model's 75 % line is out of range", and signoff counts a stop as no catch. The fault stands in
 signoff/pending. A smaller slip that keeps the 75 % line inside the range is the next attempt.
+
+Comparator bench window on the drawn comparator
+-----------------------------------------------
+
+With the drawn comparator the model bench stopped at ff_cold (a run of the channel's configuration
+on commit e289ea0, outside CI), because its comparator run counted a window error. The drawn
+comparator's preamp output is slower than the schematic's, so the coarse pass trips 1 to 3 mV late
+and the fine pass, which started 3.5 mV short of the coarse trip, found some trips in its first
+15 counts and rejected them. The fine pass now starts 6 mV short of the coarse trip, and each line
+of the bench lasts 2.9 us instead of 2.46 us so that the slower approach still trips before the
+line's clear. Trial runs at tt, ss_hot and ff_cold then had no window error, and the CI run of
+commit 57c433e met the comparator's rows in all eight samples and at every corner.
