@@ -382,11 +382,14 @@ sample's deck with and without the option). The channel's configuration uses the
 Planted ramp-bias fault against the model row
 ---------------------------------------------
 
-The planted slip of the ramp bias (one of the four sink units of IBRAMP with its drain on VSS) was
-caught by the conversion-gain row but not by model_net_75 in the CI run of commit 57c433e. It moves
-every code by a third, so the model's 75 % line passes code 1023 and the model bench stops with
-"the model's 75 % line is out of range", and signoff counts a stop as no catch. The fault stands in
-signoff/pending. A smaller slip that keeps the 75 % line inside the range is the next attempt.
+The first planted slip of the ramp bias (one of the four sink units of IBRAMP with its drain on
+VSS) was caught by the conversion-gain row but not by model_net_75 in the CI run of commit 57c433e.
+It moved every code by a third, so the model's 75 % line passed code 1023 and the model bench
+stopped with "the model's 75 % line is out of range", and signoff counts a stop as no catch. The
+planted slip is now that sink unit drawn at half its width. In ``signoff sim`` of the model bench at
+tt on a patched copy the ramp's slope fell from 1.547 to 1.344 mV a count, the 75 % line read code
+931 and model_net_75 read 892 codes (729.6 to 806.4), and gain_drift at tt read 1486 codes/pC
+against the conversion-gain row's 1216 to 1344.
 
 Comparator bench window on the drawn comparator
 -----------------------------------------------

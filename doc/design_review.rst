@@ -163,8 +163,8 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        passed.
      - serious
      - Row model_net_75 holds the model's dark-subtracted 75 % conversion to 768 codes within
-       5 % at tt, and a slip in the ramp's bias (one of the four sink units of IBRAMP with its
-       drain on VSS, so the ramp runs at three quarters of its rate) is planted against it and
+       5 % at tt, and a slip in the ramp's bias (one of the four sink units of IBRAMP drawn at
+       half its width, so the ramp runs about 13 % slower) is planted against it and
        against the conversion-gain row. The shorted CDS unit of the first cut could no longer
        reach the simulations once the CDS stage was drawn.
      - The faults ramp_bias_on_model, which reruns the model bench at tt, and ramp_bias_on_gain.
