@@ -44,7 +44,7 @@ breq2 req2 0 v = time >= t_first + 2 * t_period && time < t_first + 3 * t_period
 breq3 req3 0 v = time >= t_first + 3 * t_period ? v(gate) : 0
 
 xchan avdd dvdd 0 ibias in refint refcds ramp0 vpos vcal
-+ rst s1 sin can rrst az clr strobe cfen0 cfen1 cfen2 cdsen0 cdsen1 cdsen2
++ rst s1 sin can rrst az clr strobe cfen0 cfen1 cfen2 cdsen0 cdsen1 cdsen2 lpf1 lpf0
 + trim0 trim1 trim2 trim3 trim4 comp channel
 
 * control logic
@@ -59,6 +59,10 @@ vtrim3 trim3_a 0 {trim3 * vddl}
 vtrim2 trim2_a 0 {trim2 * vddl}
 vtrim1 trim1_a 0 {trim1 * vddl}
 vtrim0 trim0_a 0 {trim0 * vddl}
+
+* lpf setting 00 until the control drives it
+vlpf1 lpf1 0 0
+vlpf0 lpf0 0 0
 
 ain [rstn_a start_a comp gain1_a gain0_a cdsg1_a cdsg0_a trim4_a trim3_a trim2_a trim1_a trim0_a]
 + [rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d] tologic

@@ -41,7 +41,7 @@ iac 0 in dc 0 ac 1
 
 xline in far panel_line
 xint avdd 0 in out out refint ibint rst rstb cfen cfen cfen can canb low low low low high vpos vcal integrator
-xlpf avdd 0 out vlpf lpf
+xlpf avdd 0 out vlpf refint rst rstb low high low high lpf
 xcds avdd 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb high high high cds
 ccmp vcds 0 30f
 
