@@ -4,7 +4,13 @@ bulroic front-end noise, integrator to CDS output, .noise weighted by the CDS re
 .include $ROOT/build/line_timing.spice
 
 .param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50
-.csparam cds_period={t_sin_end - t_s1_end}
+
+* LPF[1:0] code, and S2 grown by 220 counts for LPF0 and 875 for LPF1 (350, 570, 1225 and 1445)
+.param lpf_code=0
+.param lpf1={floor(lpf_code / 2)}
+.param lpf0={lpf_code - 2 * lpf1}
+.param t_s2={t_sin_end - t_gate_end + (220 * lpf0 + 875 * lpf1) * t_clk}
+.csparam cds_period={t_gate_end + t_s2 - t_s1_end}
 .csparam vdd_value={vdd}
 
 vavdd avdd 0 {vdd}
@@ -31,6 +37,10 @@ vcanb canb 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 vcfen cfen 0 0
+vlpf0 lpf0 0 {lpf0 * vdd}
+vlpf0b lpf0b 0 {(1 - lpf0) * vdd}
+vlpf1 lpf1 0 {lpf1 * vdd}
+vlpf1b lpf1b 0 {(1 - lpf1) * vdd}
 
 * open switches get a noiseless dc path
 lint out in 1g
@@ -41,7 +51,7 @@ iac 0 in dc 0 ac 1
 
 xline in far panel_line
 xint avdd 0 in out out refint ibint rst rstb cfen cfen cfen can canb low low low low high vpos vcal integrator
-xlpf avdd 0 out vlpf refint rst rstb low high low high lpf
+xlpf avdd 0 out vlpf refint rst rstb lpf0 lpf0b lpf1 lpf1b lpf
 xcds avdd 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb high high high cds
 ccmp vcds 0 30f
 
