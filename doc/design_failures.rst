@@ -399,3 +399,31 @@ and the fine pass, which started 3.5 mV short of the coarse trip, found some tri
 of the bench lasts 2.9 us instead of 2.46 us so that the slower approach still trips before the
 line's clear. Trial runs at tt, ss_hot and ff_cold then had no window error, and the CI run of
 commit 57c433e met the comparator's rows in all eight samples and at every corner.
+
+LPF time constants outside 10 % at the process corners
+------------------------------------------------------
+
+The four LPF settings miss their 10 % windows at ss_hot, ss_cold and ff_cold (``signoff sim`` of
+the lpf_tau bench at each corner and code, commit bc7cb46, outside CI). At tt they read 0.812,
+1.300, 2.801 and 3.281 us, at ss_hot 0.995, 1.590, 3.418 and 4.004 us, and at ff_cold 0.653,
+1.047, 2.261 and 2.647 us. The time constant is the product of an rppd resistance and cap_cmim
+capacitance, and the kit moves each by about 10 % at its wcs and bcs corners (rppd 234, 260 and
+286 ohm per square), so a fixed RC spans -20 to +22 % whatever its switches do. The switches add
+under 1 %. No fix is in place, and the four rows stand in signoff/pending. Holding 10 % needs a
+resistor trimmed per part or an element tuned against the clock.
+
+A deck parameter named after a cell
+-----------------------------------
+
+The tau bench first took its setting as ``.param lpf``, and every run stopped with "Cannot compute
+substitute", because ngspice's expression parser fails on a parameter that has the name of a
+subcircuit in the deck. The setting is now ``lpf_code``.
+
+Reset-loop bench with the LPF preset closed
+-------------------------------------------
+
+With the LPF preset driven by RST, as in the channel, the reset-loop bench at tt read an OTA gain
+of 55.4 dB instead of 101.4 dB and an output swing of 0.30 to 3.09 V instead of 0.56 to 2.91 V,
+while the phase margin moved only from 75.2 to 74.9 degrees. The closed preset loads OUT with the
+267 kOhm resistor to VREF_INT, and the bench's swing sweep reads that load as lost OTA gain. The
+bench now leaves the preset open, so its swing figures still describe the OTA as it integrates.
