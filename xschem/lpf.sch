@@ -68,11 +68,11 @@ C {lab_pin.sym} 3360 290 0 1 {name=l30 lab=B9}
 C {sg13g2_pr/rppd.sym} 3780 260 0 0 {name=RB10 w=0.5u l=125u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3780 230 0 1 {name=l31 lab=B9}
 C {lab_pin.sym} 3780 290 0 1 {name=l32 lab=NB}
-T {10 units, 2.0 us, in at LPF1} 60 300 0 0 0.2 0.2 {}
+T {2.0 us in at LPF1, 125 um so that tt lands on 2.8 us with the string's own capacitance} 60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RA1 w=0.5u l=105u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 1 {name=l33 lab=NB}
 C {lab_pin.sym} 0 550 0 1 {name=l34 lab=A1}
-T {2.5 units, 0.5 us, in at LPF0} 60 560 0 0 0.2 0.2 {}
+T {0.5 us in at LPF0, 105 um so that tt lands on 1.3 us} 60 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 520 0 0 {name=RA2 w=0.5u l=105u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 490 0 1 {name=l35 lab=A1}
 C {lab_pin.sym} 420 550 0 1 {name=l36 lab=A2}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 750 0 1 {name=l39 lab=IN}
 C {lab_pin.sym} -20 780 0 0 {name=l40 lab=LPF1B}
 C {lab_pin.sym} 20 810 0 1 {name=l41 lab=NB}
 C {lab_pin.sym} 20 780 0 1 {name=l42 lab=VSS}
-T {1.5 kOhm worst over 0.65 to 2.5 V with its pmos} 60 820 0 0 0.2 0.2 {}
+T {with its pmos 1.5 kOhm worst over 0.65 to 2.5 V, under 0.6 % of the 0.8 us resistor} 60 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=SBP l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 750 0 1 {name=l43 lab=IN}
 C {lab_pin.sym} 400 780 0 0 {name=l44 lab=LPF1}
