@@ -7,6 +7,9 @@
 .param cfen0=0 cfen1=0 cfen2=0 cdsen0=1 cdsen1=1 cdsen2=1
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 
+* the canceller drive returns with the gate, and a calibration line holds it down until sin has opened
+.param t_can_end={t_gate_end}
+
 * supplies and references; the cds has its own supply source for its current
 vavdd avdd 0 {vdd}
 vavddcds avddcds 0 {vdd}
@@ -27,8 +30,8 @@ vrst rst_s 0 pulse({vdd} 0 {t_rst_end} {tedge} {tedge} {t_line_end - t_rst_end -
 vrstb rstb_s 0 pulse(0 {vdd} {t_rst_end} {tedge} {tedge} {t_line_end - t_rst_end - tedge} {t_line_end})
 vs1 s1_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_line_end - t_s1_end - tedge} {t_line_end})
 vs1b s1b_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_line_end - t_s1_end - tedge} {t_line_end})
-vcan can_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_end})
-vcanb canb_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_end})
+vcan can_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_can_end - t_s1_end - tedge} {t_line_end})
+vcanb canb_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_can_end - t_s1_end - tedge} {t_line_end})
 vsin sin_s 0 pulse({vdd} 0 {t_sin_end} {tedge} {tedge} {t_line_end - t_sin_end - tedge} {t_line_end})
 vsinb sinb_s 0 pulse(0 {vdd} {t_sin_end} {tedge} {tedge} {t_line_end - t_sin_end - tedge} {t_line_end})
 vgate gate 0 pulse(0 {vddl} {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_end})
