@@ -119,6 +119,26 @@ meas tran early find v(vcds) at=$&t_early
 let charge_pc = 1e12 * charge
 echo "signal 16 $&charge_pc 0 $&drive $&held $&early" >> cal.txt
 
+* the zero line and code 16 again with the panel line cut off IN, which shows what the line's
+* feedback factor is worth
+alterparam panel_line rline = 1e12
+alterparam gated = 0
+alterparam qpix = 0
+alterparam t_can_end = $&can_end
+alterparam vcal = $&vpos_v
+reset
+tran 10n $&t_stop
+meas tran held find v(vcds) at=$&t_read
+meas tran early find v(vcds) at=$&t_early
+echo "zero_off 16 0 0 0 $&held $&early" >> cal.txt
+alterparam vcal = $&vcal_level
+reset
+tran 10n $&t_stop
+meas tran held find v(vcds) at=$&t_read
+meas tran early find v(vcds) at=$&t_early
+let design = 1e12 * (caps[0] + 16 * caps[1]) * drive
+echo "cal_off 16 0 $&design $&drive $&held $&early" >> cal.txt
+
 let c_base_ff = 1e15 * caps[0]
 let c_unit_ff = 1e15 * caps[1]
 print c_base_ff c_unit_ff

@@ -6,7 +6,8 @@ line is read through it against the zero line. The design charge is C(TRIM) (VPO
 C(TRIM) is the MIM array at the run's corner, from the deck, plus the extracted coupling between
 IN and the bottom-plate nets that the drive moves, from the netlist. That coupling adds about 3 %
 to the array on the drawn integrator, and leaving it out would put it into the gain difference.
-INL is taken against the code."""
+INL is taken against the code. A zero line and code 16 run again with the panel line cut off IN
+give the gain that a calibration line off the panel would read."""
 
 import os
 import re
@@ -19,6 +20,7 @@ CODES = (0, 8, 16, 24, 31)
 SPAN_PC = 0.6
 COLUMNS = ("line", "trim", "pixel_pc", "design_pc", "drive_v", "vcds_v", "early_v")
 SAME_CHARGE = 5e-3
+LINES = ("zero", "dark", "signal", "zero_off", "cal_off")
 
 # nets that follow the drive at every code, and the bottom plates of each trim bit
 DRIVE_NETS = ("drv", "drvs", "drv1", "drv2")
@@ -66,13 +68,13 @@ def read_lines(path):
             if code in cal:
                 raise CalError(f"{path}:{number}: code {code} appears twice")
             cal[code] = row
-        elif name in ("zero", "dark", "signal"):
+        elif name in LINES:
             if name in lines:
                 raise CalError(f"{path}:{number}: the {name} line appears twice")
             lines[name] = row
         else:
             raise CalError(f"{path}:{number}: unknown line '{words[0]}'")
-    missing = [name for name in ("zero", "dark", "signal") if name not in lines]
+    missing = [name for name in LINES if name not in lines]
     missing += [f"cal {code}" for code in CODES if code not in cal]
     if missing:
         raise CalError(f"{path} has no {', '.join(missing)} line")
@@ -193,6 +195,14 @@ def figures(lines, cal, coupling):
     result["inl_pct"] = 100 * float(np.max(np.abs(read - (slope * np.array(CODES) + offset)))) / SPAN_PC
     result["step_fc"] = 1e3 * slope
     result["gain_diff_pct"] = 100 * (read[index] / design[index] - 1)
+
+    # the same code with the panel line cut off IN
+    off = lines["cal_off"]
+    code = int(round(off["trim"]))
+    if code not in CODES:
+        raise CalError(f"the line off the panel is at code {code}, not one of {list(CODES)}")
+    read_off = (lines["zero_off"]["vcds_v"] - off["vcds_v"]) / gain
+    result["offline_diff_pct"] = 100 * (read_off / design[CODES.index(code)] - 1)
     result["return_step_uv"] = 1e6 * max(abs(cal[code]["vcds_v"] - cal[code]["early_v"]) for code in CODES)
     return result
 

@@ -35,7 +35,7 @@ def mim_pc(code):
 
 
 def write_run(folder, gain=2.0, cal_gain_pct=0.0, coupling=COUPLING, bumps=None, signal_code=16,
-              signal_pc=None, dark=2.19, zero=2.2, steps=None):
+              signal_pc=None, dark=2.19, zero=2.2, steps=None, offline_pct=1.0):
     """cal.txt and run.sp as the deck writes them, for known gains and charges."""
     bumps = bumps or {}
     steps = steps or {}
@@ -51,6 +51,9 @@ def write_run(folder, gain=2.0, cal_gain_pct=0.0, coupling=COUPLING, bumps=None,
         signal_pc = (mim_pc(signal_code) + 1e12 * coupling[signal_code] * DRIVE) * (1 + cal_gain_pct / 100)
     held = dark - gain * signal_pc
     rows.append(f"signal 16 {signal_pc:.9g} 0 {DRIVE} {held:.9g} {held:.9g}")
+    rows.append(f"zero_off 16 0 0 0 {zero + 0.001} {zero + 0.001}")
+    held = zero + 0.001 - gain * (mim_pc(16) + 1e12 * coupling[16] * DRIVE) * (1 + offline_pct / 100)
+    rows.append(f"cal_off 16 0 {mim_pc(16):.9g} {DRIVE} {held:.9g} {held:.9g}")
     (folder / "cal.txt").write_text("\n".join(rows) + "\n")
     (folder / "cells.spice").write_text(NETLIST)
     (folder / "run.sp").write_text("* run at tt\n.include cells.spice\n")
@@ -100,6 +103,14 @@ def test_known_charges_read_back(tmp_path):
 def test_gain_difference_keeps_its_sign(tmp_path, pct):
     write_run(tmp_path, cal_gain_pct=pct)
     assert run_figures(tmp_path)["gain_diff_pct"] == pytest.approx(pct, abs=1e-4)
+
+
+@pytest.mark.parametrize("pct", [1.0, -0.5])
+def test_line_off_the_panel_reads_its_own_gain(tmp_path, pct):
+    write_run(tmp_path, cal_gain_pct=0.2, offline_pct=pct)
+    result = run_figures(tmp_path)
+    assert result["offline_diff_pct"] == pytest.approx(pct, abs=1e-4)
+    assert result["gain_diff_pct"] == pytest.approx(0.2, abs=1e-4)
 
 
 def test_gain_difference_is_taken_at_the_code_of_the_signal_charge(tmp_path):
@@ -157,6 +168,8 @@ def test_signal_charge_of_no_code_fails(tmp_path):
     lambda text: text.replace("zero 31", "none 31"),
     lambda text: text.replace("cal 24 ", "cal 16 "),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("dark")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("zero_off")),
+    lambda text: text.replace("cal_off 16", "cal_off 15"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cal 8 ")),
     lambda text: text.replace(" 2.19 2.19", " 2.19 nan"),
     lambda text: text.replace(" 2.19 2.19", " 2.19 x"),
