@@ -5,6 +5,12 @@
 .include $ROOT/benches/models/panel.spice
 .include $ROOT/build/line_timing.spice
 
+* The kit's MOS charges lie far below ngspice's charge floor (chgtol, 10 fC by default), so the
+* floor set the step at every strobe edge (10 to 130 ps, about 120 accepted points a strobe). At
+* 30 fC a two-line conversion at ff_cold took 287 s in place of 534 s and read the same codes,
+* and a dark line at tt read the same code as at 1 fC.
+.options chgtol=3e-14
+
 .param vref_int=0.70 vref_cds=2.20 vramp0=0.65 vpos=1.70 vcal=0.50
 * the first line starts once the logic has reset and the analog has settled from the
 * operating point, because a rejected step while d_cosim is busy voids the run
