@@ -9,15 +9,43 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddl}
 vcmp avddc 0 {vdd}
 
-* each line of 2.9 us: auto-zero to 0.4 us, CDS output to its level by 0.55 us, pedestal
+* each line of 2.3 us: auto-zero to 0.4 us, CDS output to its level by 0.55 us, pedestal
 * step at 0.6 us, clear released at 0.65 us, ramp released at 0.7 us, strobes from 0.71 us
 * to 0.115 us before the line's end, where the clear and the ramp reset return
-.param tline=2.9u
+.param tline=2.3u strobes={floor((tline - 0.815u) / 20n)}
 vaz az_s 0 pulse(0 {vddl} 0 0.1n 0.1n 0.4u {tline})
 vclr clr_s 0 pulse({vddl} 0 0.65u 0.1n 0.1n {tline - 0.75u} {tline})
-vclock clock 0 pulse(0 {vddl} 0.71u 0.1n 0.1n 9.9n 20n)
-vwindow window 0 pulse(0 1 0.705u 0.1n 0.1n {tline - 0.82u} {tline})
-bstrobe strobe_s 0 v = v(clock) * v(window)
+
+* One strobe train a line, each ending after its count of pulses, because every edge of a
+* running pulse source cuts the time step even while no strobe passes the gate.
+vclock1 clock1 0 pulse(0 {vddl} 0.71u 0.1n 0.1n 9.9n 20n {strobes})
+vclock2 clock2 0 pulse(0 {vddl} {tline + 0.71u} 0.1n 0.1n 9.9n 20n {strobes})
+vclock3 clock3 0 pulse(0 {vddl} {2 * tline + 0.71u} 0.1n 0.1n 9.9n 20n {strobes})
+vclock4 clock4 0 pulse(0 {vddl} {3 * tline + 0.71u} 0.1n 0.1n 9.9n 20n {strobes})
+vclock5 clock5 0 pulse(0 {vddl} {4 * tline + 0.71u} 0.1n 0.1n 9.9n 20n {strobes})
+vclock6 clock6 0 pulse(0 {vddl} {5 * tline + 0.71u} 0.1n 0.1n 9.9n 20n {strobes})
+bclock clock 0 v = v(clock1) + v(clock2) + v(clock3) + v(clock4) + v(clock5) + v(clock6)
+bstrobe strobe_s 0 v = v(clock) * v(enable)
+
+* strobe gate
+* Each strobe costs about 150 time points whatever it decides, so strobes pass only from 9 mV
+* past the end of the ramp's fast part, and stop one count after COMP rises in lines 1 to 5
+* and six counts after it in line 6. A strobe just after the fast part's end, while the
+* preamp was still recovering from 5 V/us, decided high with the ramp 16 mV short of the trip
+* at ff_cold. The first line's first pass is strobed from the ramp's release for the current
+* measure. The gate follows its condition only while the clock is low, so that no strobe is
+* cut short.
+.param lead=1
+vlead lead 0 pwl(0 {lead} 0.96u {lead} 0.961u 0)
+vallow allowed 0 pwl(0 1.5 {5 * tline} 1.5 {5 * tline + 1n} 6.5)
+bcount 0 count i = 50u * 0.5 * (1 + tanh((v(outl) - {vddl / 2}) / 20m)) * 0.5 * (1 - tanh(v(count) - 20))
+ccount count 0 1p
+scount count 0 reset 0 ramp_reset
+bopen open 0 v = max(v(lead), 0.5 * (1 + tanh((v(ramp) - v(target) + 6m) / 1m)))
++ * 0.5 * (1 - tanh((v(count) - v(allowed)) / 50m))
+btrack 0 enable i = 100u * (1 - v(clock) / {vddl}) * (v(open) - v(enable))
+cenable enable 0 10f
+
 raz az_s az 500
 rclr clr_s clr 500
 rstrobe strobe_s strobe 500
@@ -52,14 +80,13 @@ vstart start 0 pulse(0.65 0.6 0.6u 1n 1n {tline - 0.65u} {tline})
 cramp ramp 0 4p
 sreset start ramp reset 0 ramp_reset
 
-* First pass: the fast part ends 27 mV short of the ideal trip and the ramp runs on at 1 mV a
-* count. Second pass: 1 mV a count from 21 mV and 0.1 mV a count from 6 mV short of the first
-* pass's trip, and a trip within 15 counts of the slow part counts as unresolved. The drawn
-* comparator's first-pass trip lands up to about 3 mV late, because its preamp output is slower
-* than the schematic's. The fast part lifts the CDS output by a few mV through Ca and 10 kOhm,
-* hence the 15 mV between.
+* First pass: the fast part ends 27 mV short of the ideal trip, the ramp runs at 3 mV a count
+* for 15 mV and at 1 mV a count from there. Second pass: the same 15 mV at 3 mV a count up to
+* 3.5 mV short of the first pass's trip and 0.1 mV a count from there, and a trip within 15
+* counts of the slow part counts as unresolved. The fast part lifts the CDS output by up to
+* 12 mV through Ca and 10 kOhm, which has decayed to about 0.3 mV by the end of the 15 mV.
 .param vt1={0.65 + 2.2 - vin1 - 12m} vt2={0.65 + 2.2 - vin2 - 12m} vt3={0.65 + 2.2 - vin3 - 12m}
-.param vt4={0.65 + 2.2 - vin4 - 12m} vt5={0.65 + 2.2 - vin5 - 12m} fast=20 mid=0.212 slow=0.212
+.param vt4={0.65 + 2.2 - vin4 - 12m} vt5={0.65 + 2.2 - vin5 - 12m} fast=20 mid=0.636 slow=0.212
 vtarget target 0 pwl(0 {vt1} {tline} {vt1} {tline + 1n} {vt2} {2 * tline} {vt2} {2 * tline + 1n} {vt3}
 + {3 * tline} {vt3} {3 * tline + 1n} {vt4} {4 * tline} {vt4} {4 * tline + 1n} {vt5} {5 * tline} {vt5}
 + {5 * tline + 1n} 0)
@@ -86,7 +113,8 @@ let vin = vector(5)
 let trip = vector(5)
 let coarse = vector(5)
 let result = vector(6) * 0
-let period = 2.9e-6
+let period = 2.3e-6
+let fine_start = 3.5e-3
 
 let pass = 1
 while pass <= 2
@@ -129,7 +157,7 @@ while pass <= 2
       else
         let vin[n - 1] = vc
         let trip[n - 1] = (vk - v0) * 1e3
-        if vk - v0 lt coarse[n - 1] - 4.5e-3
+        if vk - v0 lt coarse[n - 1] - fine_start + 1.5e-3
           let result[2] = result[2] + 1
         end
       end
@@ -166,17 +194,18 @@ while pass <= 2
     meas tran vb find v(ramp) at=$&t_b
     let result[5] = (312.5e-9 * 0.4e-6 / (vb - va) - 4e-12) * 1e15
 
-    let v1 = 0.65 + coarse[0] - 6e-3
-    let v2 = 0.65 + coarse[1] - 6e-3
-    let v3 = 0.65 + coarse[2] - 6e-3
-    let v4 = 0.65 + coarse[3] - 6e-3
-    let v5 = 0.65 + coarse[4] - 6e-3
+    let v1 = 0.65 + coarse[0] - fine_start
+    let v2 = 0.65 + coarse[1] - fine_start
+    let v3 = 0.65 + coarse[2] - fine_start
+    let v4 = 0.65 + coarse[3] - fine_start
+    let v5 = 0.65 + coarse[4] - fine_start
     alterparam vt1=$&v1
     alterparam vt2=$&v2
     alterparam vt3=$&v3
     alterparam vt4=$&v4
     alterparam vt5=$&v5
     alterparam slow=0.02
+    alterparam lead=0
     reset
   end
   let pass = pass + 1
