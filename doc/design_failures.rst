@@ -399,3 +399,16 @@ and the fine pass, which started 3.5 mV short of the coarse trip, found some tri
 of the bench lasts 2.9 us instead of 2.46 us so that the slower approach still trips before the
 line's clear. Trial runs at tt, ss_hot and ff_cold then had no window error, and the CI run of
 commit 57c433e met the comparator's rows in all eight samples and at every corner.
+
+Comparator bench strobe after the fast ramp
+-------------------------------------------
+
+The comparator bench now strobes only near the trip, so that a run takes about a third of its
+former time. In its first form the gate opened as soon as the ramp's fast part (5 V/us) ended, and
+at ff_cold the fine pass of the second line tripped on that first strobe, with the ramp 16 mV short
+of the trip and the CDS output lifted by 8 mV (``signoff sim signoff/comparator.toml comparator
+--corner ff_cold --samples 0``). The preamp was still recovering from the fast part. The fast part
+ended 18.5 mV short of the coarse trip there, the same margin as in the fine pass that started
+3.5 mV short in the entry above, and the coarse trip lay only 0.5 to 1.2 mV above the fine trip at
+tt, ff_cold and ss_cold with the bench of commit 57c433e. The gate now opens 9 mV past the end of
+the fast part, and the fine pass again starts 3.5 mV short of the coarse trip.
