@@ -57,7 +57,8 @@ rtl-test: build/rtl/range_ends.vvp
 	@grep -q ' 0 failed' build/rtl/range_ends.log
 
 # the channel's over-range lines, the channel and the drawn blocks run side by side on nine
-# threads, a little over the eight cores, so that the two longest lines start at once
+# threads, a little over the eight cores, so that the two longest lines start at once and the
+# channel, whose planted model fault can only start after its rows, gets the most
 CHANNEL_CONFIGS := signoff/bulroic.toml signoff/range.toml
 BLOCK_CONFIGS := $(filter-out $(CHANNEL_CONFIGS),$(CONFIGS))
 
@@ -65,8 +66,8 @@ signoff: netlist rtl flow extracted
 	@mkdir -p build
 	@status=0; \
 	signoff run signoff/range.toml -j 2 > build/signoff_range.log 2>&1 & range=$$!; \
-	signoff run signoff/bulroic.toml -j 4 > build/signoff_bulroic.log 2>&1 & channel=$$!; \
-	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 3 || status=1; done; \
+	signoff run signoff/bulroic.toml -j 5 > build/signoff_bulroic.log 2>&1 & channel=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 2 || status=1; done; \
 	wait $$range || status=1; \
 	wait $$channel || status=1; \
 	cat build/signoff_range.log build/signoff_bulroic.log; \

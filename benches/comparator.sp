@@ -82,7 +82,7 @@ sreset start ramp reset 0 ramp_reset
 
 * First pass: the fast part ends 27 mV short of the ideal trip, the ramp runs at 3 mV a count
 * for 15 mV and at 1 mV a count from there. Second pass: the same 15 mV at 3 mV a count up to
-* 3.5 mV short of the first pass's trip and 0.1 mV a count from there, and a trip within 15
+* 4.5 mV short of the first pass's trip and 0.1 mV a count from there, and a trip within 15
 * counts of the slow part counts as unresolved. The fast part lifts the CDS output by up to
 * 12 mV through Ca and 10 kOhm, which has decayed to about 0.3 mV by the end of the 15 mV.
 .param vt1={0.65 + 2.2 - vin1 - 12m} vt2={0.65 + 2.2 - vin2 - 12m} vt3={0.65 + 2.2 - vin3 - 12m}
@@ -114,7 +114,7 @@ let trip = vector(5)
 let coarse = vector(5)
 let result = vector(6) * 0
 let period = 2.3e-6
-let fine_start = 3.5e-3
+let fine_start = 4.5e-3
 
 let pass = 1
 while pass <= 2
