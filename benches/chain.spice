@@ -7,9 +7,9 @@
 
 * The kit's MOS charges lie far below ngspice's charge floor (chgtol, 10 fC by default), so the
 * floor set the step at every strobe edge (10 to 130 ps, about 120 accepted points a strobe). At
-* 30 fC a two-line conversion at ff_cold took 287 s in place of 534 s and read the same codes,
-* and a dark line at tt read the same code as at 1 fC.
-.options chgtol=3e-14
+* 20 fC a two-line conversion read the same codes as at 10 fC at tt, ss_cold and ff_cold in about
+* 60 % of the time. 30 fC stopped at ss_cold on a time step too small at the first strobes.
+.options chgtol=2e-14
 
 .param vref_int=0.70 vref_cds=2.20 vramp0=0.65 vpos=1.70 vcal=0.50
 * the first line starts once the logic has reset and the analog has settled from the
