@@ -443,3 +443,24 @@ of 55.4 dB instead of 101.4 dB and an output swing of 0.30 to 3.09 V instead of 
 while the phase margin moved only from 75.2 to 74.9 degrees. The closed preset loads OUT with the
 267 kOhm resistor to VREF_INT, and the bench's swing sweep reads that load as lost OTA gain. The
 bench now leaves the preset open, so its swing figures still describe the OTA as it integrates.
+
+CI past its 60 minutes
+----------------------
+
+The CI run of commit 57c433e took 78 minutes against the bound of 60. Its runs summed to about
+470 minutes of one core, and three kinds of run held most of it. The two over-range lines took 50
+and 43 minutes, the twelve comparator runs about 9.5 minutes each, and the model bench 18 to 26
+minutes at each corner, of which 9 went to its comparator slice and 7 to its whole-chain
+conversion. A whole-chain line costs in proportion to its strobes, about 3 s of one core each at
+tt, since ngspice took about 120 accepted time points a strobe at steps of 10 to 130 ps: the kit's
+MOS charges lie far below the default charge floor of 10 fC, which then sets the step at every
+edge of the latch, the shifters and the buffers. The comparator bench strobed for the whole of
+each line, about 60 % of its 1144 strobes after the trip.
+
+The whole-chain harness now sets a floor of 20 fC, which read the same codes as the default in
+two-line conversions at tt, ss_cold and ff_cold in about 60 % of the time (``signoff sim`` of the
+conversion bench at each corner, outside CI). A floor of 30 fC was faster still but stopped at
+ss_cold on a time step too small at the first strobes, and the trapezoidal method stopped at
+ff_cold in the same way. The comparator bench strobes only near each trip and takes about a third
+of its former time. CI gives the channel five threads, the over-range lines two and the drawn
+blocks two.
