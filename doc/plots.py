@@ -16,6 +16,7 @@ from PIL import Image
 from meas import inl, noise
 
 CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
+LPF_TAU_US = (0.8, 1.3, 2.8, 3.3)
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 CODES = 1023
@@ -177,7 +178,14 @@ def plot_inl_ramp(run, out):
 
 
 def plot_noise(run, out):
-    corners = corner_folders(run, "noise", ("noise_spectrum.txt", "noise_setup.txt", "cells.spice"))
+    # the runs at the longer lpf settings have folders of their own, plotted by plot_noise_lpf
+    corners = [corner for corner in corner_folders(run, "noise", ()) if corner.name in CORNER_ORDER]
+    if not corners:
+        raise PlotError(f"{run / 'spec' / 'noise'} holds no corner run at the 0.8 us setting")
+    for corner in corners:
+        for name in ("noise_spectrum.txt", "noise_setup.txt", "cells.spice"):
+            if not (corner / name).is_file():
+                raise PlotError(f"{corner / name} is missing")
     figure, axes = new_figure()
     periods = set()
     for index, corner in enumerate(corners):
@@ -196,6 +204,53 @@ def plot_noise(run, out):
     return render(figure, axes, title, caption(run, corners), out / "noise.png")
 
 
+def read_noise_lpf(path):
+    """{corner: [enc_e at LPF codes 0 to 3]} from a run's values.csv (rows noise and noise_lpf)."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = {}
+    with path.open(newline="") as handle:
+        for number, row in enumerate(csv.DictReader(handle), 2):
+            if row.get("row") not in ("noise", "noise_lpf"):
+                continue
+            where = (row.get("where") or "").split()
+            code = 0
+            if len(where) == 2 and where[1].startswith("lpf_code="):
+                code = int(float(where[1].split("=", 1)[1]))
+            elif len(where) != 1:
+                raise PlotError(f"{path}:{number}: unread place {row.get('where')!r}")
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                raise PlotError(f"{path}:{number}: not a number") from None
+            if not np.isfinite(value) or code not in range(4):
+                raise PlotError(f"{path}:{number}: a finite figure at LPF code 0 to 3 expected")
+            found.setdefault(where[0], {})[code] = value
+    noise_by_corner = {}
+    for corner, values in found.items():
+        if sorted(values) != [0, 1, 2, 3]:
+            raise PlotError(f"{path}: {corner} lacks LPF codes {sorted(set(range(4)) - set(values))}")
+        noise_by_corner[corner] = [values[code] for code in range(4)]
+    if not noise_by_corner:
+        raise PlotError(f"{path} holds no noise row")
+    return dict(sorted(noise_by_corner.items(), key=lambda item: corner_key(item[0])))
+
+
+def plot_noise_lpf(run, out):
+    noise_by_corner = read_noise_lpf(run / "spec" / "values.csv")
+    figure, axes = new_figure()
+    for corner, values in noise_by_corner.items():
+        axes.plot(LPF_TAU_US, values, "o-", linewidth=1.2, markersize=4, label=corner)
+    axes.axhline(2500, color="0.4", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("LPF time constant setting (us)")
+    axes.set_ylabel("input-referred noise (e- rms)")
+    axes.set_ylim(0, 2800)
+    axes.legend(fontsize=7, loc="lower left")
+    return render(figure, axes, "Noise against the LPF setting, Cdet = 50 pF (dashed: 2500 e- limit)",
+                  f"{configuration(run)}, noise rows", out / "noise_lpf.png")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m doc.plots", description="datasheet plots")
     parser.add_argument("--run", type=Path, default=Path("build/signoff/bulroic"), help="signoff run folder")
@@ -209,7 +264,8 @@ def main(argv):
     # every plot is drawn before any is written, so a missing input leaves the folder as it was
     try:
         plots = [plot_transfer(options.sweep, options.out), plot_inl_cds(options.run, options.out),
-                 plot_inl_ramp(options.run, options.out), plot_noise(options.run, options.out)]
+                 plot_inl_ramp(options.run, options.out), plot_noise(options.run, options.out),
+                 plot_noise_lpf(options.run, options.out)]
         for path, png in plots:
             path.write_bytes(png)
     except (PlotError, inl.InlError, ValueError, OSError, KeyError) as error:
