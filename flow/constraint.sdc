@@ -6,8 +6,8 @@ set io_delay [expr {0.2 * $clk_period}]
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # ports of the count clock's domain
-set synchronous_inputs [get_ports {rst_n start gain[*] cdsg[*] trim[*]}]
-set phase_outputs [get_ports {rst s1 sin can rrst gate cfen[*] cdsen[*] trimo[*] dout[*] valid ovr unr}]
+set synchronous_inputs [get_ports {rst_n start gain[*] cdsg[*] trim[*] lpf[*] cal}]
+set phase_outputs [get_ports {rst s1 sin can rrst gate cfen[*] cdsen[*] trimo[*] lpfo[*] dout[*] valid ovr unr}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]

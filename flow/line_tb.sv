@@ -12,14 +12,15 @@ module line_tb;
     logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, valid, ovr, unr;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
+    logic [1:0] lpfo;
     logic [9:0] dout;
     int strobes = 0;
 
     bulroic_ctrl dut (
         .clk, .rst_n, .start, .comp,
-        .gain(2'd0), .cdsg(2'd0), .trim(5'd16),
+        .gain(2'd0), .cdsg(2'd0), .trim(5'd16), .lpf(2'd0), .cal(1'b0),
         .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
-        .cfen, .cdsen, .trimo, .gate,
+        .cfen, .cdsen, .trimo, .lpfo, .gate,
         .dout, .valid, .ovr, .unr
     );
 

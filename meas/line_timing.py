@@ -12,21 +12,44 @@ from pathlib import Path
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "bulroic_ctrl.sv"
 CLOCK_PERIOD = 20e-9
 PHASES = ("RST_END", "AZ_END", "S1_END", "GATE_END", "SIN_END", "LINE_END")
+# SIN_END of LPF codes 01, 10 and 11; the conversion after it keeps the code-00 length
+SETTINGS = (1, 2, 3)
+
+
+def read_parameter(text, name, path):
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {name} found {len(found)} times")
+    return int(found[0])
 
 
 def read_counts(path=RTL):
-    """The phase ends in counts from START, checked to be in order."""
+    """The phase ends in counts from START, checked to be in order, then each setting's ends."""
     text = Path(path).read_text()
-    counts = {}
-    for name in PHASES:
-        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
-        if len(found) != 1:
-            raise ValueError(f"{path}: {name} found {len(found)} times")
-        counts[name] = int(found[0])
+    counts = {name: read_parameter(text, name, path) for name in PHASES}
     ends = [counts[name] for name in PHASES]
     if any(b <= a for a, b in zip(ends, ends[1:])) or ends[0] <= 0:
         raise ValueError(f"{path}: phase ends out of order: {counts}")
+
+    conversion = counts["LINE_END"] - counts["SIN_END"]
+    sin_ends = [counts["SIN_END"]]
+    for setting in SETTINGS:
+        sin_ends.append(read_parameter(text, f"SIN_END_{setting}", path))
+        counts[f"SIN_END_{setting}"] = sin_ends[-1]
+    if any(b <= a for a, b in zip(sin_ends, sin_ends[1:])):
+        raise ValueError(f"{path}: SIN_END does not grow with the LPF code: {sin_ends}")
+    for setting in SETTINGS:
+        counts[f"LINE_END_{setting}"] = counts[f"SIN_END_{setting}"] + conversion
     return counts
+
+
+def setting_counts(counts, code):
+    """SIN_END and LINE_END of one LPF code."""
+    if code not in (0, *SETTINGS):
+        raise ValueError(f"no LPF code {code!r}")
+    if code == 0:
+        return counts["SIN_END"], counts["LINE_END"]
+    return counts[f"SIN_END_{code}"], counts[f"LINE_END_{code}"]
 
 
 def times(counts=None):

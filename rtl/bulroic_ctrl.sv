@@ -7,6 +7,9 @@ module bulroic_ctrl #(
     parameter int GATE_END  = 1300,
     parameter int SIN_END   = 1650,
     parameter int LINE_END  = 2700,
+    parameter int SIN_END_1 = 1870,
+    parameter int SIN_END_2 = 2525,
+    parameter int SIN_END_3 = 2745,
     parameter int SYNC_LAG  = 2
 ) (
     input  logic       clk,
@@ -16,6 +19,8 @@ module bulroic_ctrl #(
     input  logic [1:0] gain,
     input  logic [1:0] cdsg,
     input  logic [4:0] trim,
+    input  logic [1:0] lpf,
+    input  logic       cal,
     output logic       rst,
     output logic       s1,
     output logic       sin,
@@ -27,6 +32,7 @@ module bulroic_ctrl #(
     output logic [2:0] cfen,
     output logic [2:0] cdsen,
     output logic [4:0] trimo,
+    output logic [1:0] lpfo,
     output logic       gate,
     output logic [9:0] dout,
     output logic       valid,
@@ -35,30 +41,43 @@ module bulroic_ctrl #(
 );
 
     localparam int LAST_STROBE = 1024;
-
-    // Strobe k fires at the k-th clk edge after the ramp's release and is seen on comp_sync
-    // when count reads SIN_END + k + SYNC_LAG, so the code is count - FIRST_CHECK.
-    localparam logic [11:0] FIRST_CHECK = 12'(SIN_END + SYNC_LAG + 1);
-    localparam logic [11:0] LAST_CHECK  = 12'(SIN_END + LAST_STROBE + SYNC_LAG);
+    localparam int CONV_COUNTS = LINE_END - SIN_END;
 
     logic        running, running_next;
-    logic [11:0] count, count_next;
+    logic [12:0] count, count_next;
     logic [3:0]  count_low;
-    logic [7:0]  count_high;
+    logic [8:0]  count_high;
     logic        line_last;
-    logic        rst_next, az_next, s1_next, sin_next, gate_next, conv_next;
+    logic        rst_next, az_next, s1_next, sin_next, gate_next, can_next, conv_next;
     logic        conv;
     logic        comp_meta, comp_sync;
     logic        take, tripped, capture;
     logic [1:0]  gain_q, cdsg_q;
+    logic        cal_q;
+    logic [12:0] sin_end, line_end, first_check, last_check;
 
     // Every clock gate but STROBE's is also open while RST_N is low, so that a reset held from
     // power-up, which gives the simulator no negedge, still reaches each register at a clock edge.
     logic        strobe_en, sync_en, count_en, phase_en, flag_en, dout_en, config_en;
     logic        sync_clk, count_clk, phase_clk, flag_clk, dout_clk, config_clk;
 
+    // S2 follows the LPF setting, and the conversion keeps its length after SIN_END.
+    // Strobe k fires at the k-th clk edge after the ramp's release and is seen on comp_sync
+    // when count reads sin_end + k + SYNC_LAG, so the code is count - first_check.
+    always_comb begin
+        case (lpfo)
+            2'd0: sin_end = 13'(SIN_END);
+            2'd1: sin_end = 13'(SIN_END_1);
+            2'd2: sin_end = 13'(SIN_END_2);
+            default: sin_end = 13'(SIN_END_3);
+        endcase
+        line_end    = sin_end + 13'(CONV_COUNTS);
+        first_check = sin_end + 13'(SYNC_LAG + 1);
+        last_check  = sin_end + 13'(LAST_STROBE + SYNC_LAG);
+    end
+
     // line sequencer
-    assign line_last = count == LINE_END[11:0] - 12'd1;
+    assign line_last = count == line_end - 13'd1;
 
     always_comb begin
         if (!running) begin
@@ -69,7 +88,7 @@ module bulroic_ctrl #(
             count_next   = '0;
         end else begin
             running_next = 1'b1;
-            count_next   = count + 12'd1;
+            count_next   = count + 13'd1;
         end
     end
 
@@ -84,23 +103,27 @@ module bulroic_ctrl #(
 
     always_ff @(posedge count_clk or negedge rst_n) begin
         if (!rst_n) count_high <= '0;
-        else        count_high <= count_next[11:4];
+        else        count_high <= count_next[12:4];
     end
 
     assign count = {count_high, count_low};
 
     // phases, clocked only when one of them changes
     always_comb begin
-        rst_next  = !running || count < RST_END[11:0] - 12'd1;
-        az_next   = !running || count < AZ_END[11:0] - 12'd1;
-        s1_next   = !running || count < S1_END[11:0] - 12'd1;
-        sin_next  = !running || count < SIN_END[11:0] - 12'd1;
-        gate_next = running && count >= S1_END[11:0] - 12'd1 && count < GATE_END[11:0] - 12'd1;
-        conv_next = running && count >= SIN_END[11:0] - 12'd1 && count < LINE_END[11:0] - 12'd1;
+        rst_next  = !running || count < 13'(RST_END - 1);
+        az_next   = !running || count < 13'(AZ_END - 1);
+        s1_next   = !running || count < 13'(S1_END - 1);
+        sin_next  = !running || count < sin_end - 13'd1;
+        gate_next = running && !cal_q && count >= 13'(S1_END - 1) && count < 13'(GATE_END - 1);
+        conv_next = running && count >= sin_end - 13'd1 && count < line_end - 13'd1;
     end
 
-    assign phase_en = !rst_n || {running_next, rst_next, az_next, s1_next, sin_next, gate_next, conv_next}
-                                != {running, rst, az, s1, sin, gate, conv};
+    // A calibration line holds the canceller drive from S1_END until RST closes again, so the
+    // drive's return lands in the reset and never reaches the held CDS output.
+    assign can_next = running && count >= 13'(S1_END - 1) && (cal_q || count < 13'(GATE_END - 1));
+
+    assign phase_en = !rst_n || {running_next, rst_next, az_next, s1_next, sin_next, gate_next, can_next, conv_next}
+                                != {running, rst, az, s1, sin, gate, can, conv};
 
     always_ff @(posedge phase_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -121,7 +144,7 @@ module bulroic_ctrl #(
             sin     <= sin_next;
             rrst    <= sin_next;
             gate    <= gate_next;
-            can     <= gate_next;
+            can     <= can_next;
             conv    <= conv_next;
         end
     end
@@ -161,8 +184,8 @@ module bulroic_ctrl #(
 
     // capture
     assign take      = !running && start;
-    assign tripped   = count >= FIRST_CHECK && comp_sync;
-    assign capture   = strobe_en && (tripped || count == LAST_CHECK);
+    assign tripped   = count >= first_check && comp_sync;
+    assign capture   = strobe_en && (tripped || count == last_check);
     assign flag_en   = !rst_n || take || capture;
     assign dout_en   = !rst_n || capture;
     assign config_en = !rst_n || take;
@@ -179,17 +202,17 @@ module bulroic_ctrl #(
         end else begin
             valid <= 1'b1;
             ovr   <= !tripped;
-            unr   <= tripped && count == FIRST_CHECK;
+            unr   <= tripped && count == first_check;
         end
     end
 
-    // an over-range line reaches LAST_CHECK, where the code is 1023
+    // an over-range line reaches last_check, where the code is 1023
     always_ff @(posedge dout_clk or negedge rst_n) begin
         if (!rst_n) dout <= '0;
-        else        dout <= gray(count - FIRST_CHECK);
+        else        dout <= gray(count - first_check);
     end
 
-    function automatic logic [9:0] gray(input logic [11:0] binary);
+    function automatic logic [9:0] gray(input logic [12:0] binary);
         return binary[9:0] ^ (binary[9:0] >> 1);
     endfunction
 
@@ -199,10 +222,14 @@ module bulroic_ctrl #(
             gain_q <= '0;
             cdsg_q <= '0;
             trimo  <= '0;
+            lpfo   <= '0;
+            cal_q  <= 1'b0;
         end else begin
             gain_q <= gain;
             cdsg_q <= cdsg;
             trimo  <= trim;
+            lpfo   <= lpf;
+            cal_q  <= cal;
         end
     end
 

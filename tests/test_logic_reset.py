@@ -48,7 +48,7 @@ def test_missing_cell_models_fail(tmp_path):
 
 
 def test_control_resets_every_output(tmp_path):
-    assert run(tmp_path) == (0, 33)
+    assert run(tmp_path) == (0, 35)
 
 
 def test_open_trim_register_found(tmp_path):
@@ -57,4 +57,4 @@ def test_open_trim_register_found(tmp_path):
     assert text.count("            trimo  <= '0;\n") == 1
     faulty = tmp_path / "bulroic_ctrl.sv"
     faulty.write_text(text.replace("            trimo  <= '0;\n", "", 1))
-    assert run(tmp_path, faulty) == (5, 33)
+    assert run(tmp_path, faulty) == (5, 35)

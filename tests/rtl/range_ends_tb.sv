@@ -11,17 +11,19 @@ module range_ends_tb;
     logic       rst, s1, sin, can, rrst, az, clr, gate;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
+    logic [1:0] lpfo;
 
     int failures = 0;
     int checks = 0;
     int trip_at;
+    logic [1:0] lpf = 2'd0;
     int strobe_count;
 
     bulroic_ctrl dut (
         .clk, .rst_n, .start, .comp,
-        .gain(2'd0), .cdsg(2'd0), .trim(5'd12),
+        .gain(2'd0), .cdsg(2'd0), .trim(5'd12), .lpf, .cal(1'b0),
         .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
-        .cfen, .cdsen, .trimo, .gate,
+        .cfen, .cdsen, .trimo, .lpfo, .gate,
         .dout, .valid, .ovr, .unr
     );
 
@@ -84,6 +86,14 @@ module range_ends_tb;
         line(1, 0, 0, 1, 1'b1, 18);
         line(-1, 1023, 1, 0, 1'b1, 18);
         line(1024, 1023, 0, 0, 1'b0, 18);
+
+        // the longest line, whose count passes 4095
+        lpf = 2'd3;
+        line(1024, 1023, 0, 0);
+        line(-1, 1023, 1, 0);
+        line(1, 0, 0, 1);
+        line(103, 102, 0, 0);
+        lpf = 2'd0;
 
         $display("range_ends: %0d passed, %0d failed", checks - failures, failures);
         $finish;

@@ -2,7 +2,7 @@
 
 module reset_tb;
 
-    localparam int WIDTH = 33;
+    localparam int WIDTH = 35;
     localparam int RESET_CYCLES = 5;
 
     logic       clk = 1'b0;
@@ -12,10 +12,13 @@ module reset_tb;
     logic [1:0] gain = 2'd2;
     logic [1:0] cdsg = 2'd1;
     logic [4:0] trim = 5'd22;
+    logic [1:0] lpf = 2'd3;
+    logic       cal = 1'b1;
 
     logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, valid, ovr, unr;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
+    logic [1:0] lpfo;
     logic [9:0] dout;
 
     logic [WIDTH-1:0] outputs;
@@ -24,18 +27,20 @@ module reset_tb;
     int cycle = 0;
 
     bulroic_ctrl dut (
-        .clk, .rst_n, .start, .comp, .gain, .cdsg, .trim,
+        .clk, .rst_n, .start, .comp, .gain, .cdsg, .trim, .lpf, .cal,
         .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
-        .cfen, .cdsen, .trimo, .gate,
+        .cfen, .cdsen, .trimo, .lpfo, .gate,
         .dout, .valid, .ovr, .unr
     );
 
-    assign outputs = {rst, s1, sin, can, rrst, az, clr, strobe, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
+    assign outputs = {lpfo, rst, s1, sin, can, rrst, az, clr, strobe, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
 
     always #10 clk = !clk;
 
     function automatic string port_name(input int index);
         case (index)
+            34: return "lpfo[1]";
+            33: return "lpfo[0]";
             32: return "rst";
             31: return "s1";
             30: return "sin";
