@@ -8,10 +8,16 @@
 .param vref_int=0.70 vref_cds=2.20 vramp0=0.65 vpos=1.70 vcal=0.50
 * the first line starts once the logic has reset and the analog has settled from the
 * operating point, because a rejected step while d_cosim is busy voids the run
-.param t_first=2u t_gap=1u t_period={t_line_end + t_gap}
+.param t_first=2u t_gap=1u
+
+* line length of the LPF setting
+.param t_line={t_line_end + lpf0 * (1 - lpf1) * (t_line_end_1 - t_line_end)
++ + lpf1 * (1 - lpf0) * (t_line_end_2 - t_line_end) + lpf1 * lpf0 * (t_line_end_3 - t_line_end)}
+.param t_period={t_line + t_gap}
 .param q0=0 q1=0 q2=0 q3=0
 .param gain1=0 gain0=0 cdsg1=0 cdsg0=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.param lpf1=0 lpf0=0 cal=0
 
 * supplies and references, each through its own source resistance
 vavdd avdd 0 {vdd}
@@ -59,17 +65,16 @@ vtrim3 trim3_a 0 {trim3 * vddl}
 vtrim2 trim2_a 0 {trim2 * vddl}
 vtrim1 trim1_a 0 {trim1 * vddl}
 vtrim0 trim0_a 0 {trim0 * vddl}
+vlpf1 lpf1_a 0 {lpf1 * vddl}
+vlpf0 lpf0_a 0 {lpf0 * vddl}
+vcal cal_a 0 {cal * vddl}
 
-* lpf setting 00 until the control drives it
-vlpf1 lpf1 0 0
-vlpf0 lpf0 0 0
-
-ain [rstn_a start_a comp gain1_a gain0_a cdsg1_a cdsg0_a trim4_a trim3_a trim2_a trim1_a trim0_a]
-+ [rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d] tologic
+ain [cal_a lpf1_a lpf0_a rstn_a start_a comp gain1_a gain0_a cdsg1_a cdsg0_a trim4_a trim3_a trim2_a trim1_a trim0_a]
++ [cal_d lpf1_d lpf0_d rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d] tologic
 .model tologic adc_bridge in_low={0.5 * vddl} in_high={0.5 * vddl} rise_delay=10p fall_delay=10p
 
-acontrol [rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [rstb_d s1b_d sinb_d can_d rrstb_d azb_d clrb_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
+acontrol [cal_d lpf1_d lpf0_d rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [rstb_d s1b_d sinb_d can_d rrstb_d azb_d clrb_d strobe_d lpfo1_d lpfo0_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
 + trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + valid_d ovr_d unr_d] control
 * every output leaves one 10 ns tick after its event in the logic, so that d_cosim never has to
@@ -86,9 +91,9 @@ aclr clrb_d clr_d invert
 .model invert d_inverter rise_delay=10p fall_delay=10p
 
 aphases [rst_d s1_d sin_d rrst_d az_d clr_d] [rst s1 sin rrst az clr] fromlogic
-apins [can_d strobe_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
+apins [can_d strobe_d lpfo1_d lpfo0_d cfen2_d cfen1_d cfen0_d cdsen2_d cdsen1_d cdsen0_d
 + trimo4_d trimo3_d trimo2_d trimo1_d trimo0_d gate_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 + valid_d ovr_d unr_d]
-+ [can strobe cfen2 cfen1 cfen0 cdsen2 cdsen1 cdsen0
++ [can strobe lpf1 lpf0 cfen2 cfen1 cfen0 cdsen2 cdsen1 cdsen0
 + trim4 trim3 trim2 trim1 trim0 gate d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid ovr unr] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vddl} t_rise=100p t_fall=100p

@@ -9,14 +9,15 @@
 // reset switch closed. The 50 MHz clock is made here, one 10 ns tick a half period, because a
 // clock from SPICE on the tick grid lost edges where d_cosim rounded its time down a tick.
 module bulroic_cosim (
-    input  logic [11:0] pins_in,
+    input  logic [14:0] pins_in,
     output logic [7:0]  phases_out,
-    output logic [24:0] pins_out
+    output logic [26:0] pins_out
 );
 
     logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, valid, ovr, unr;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
+    logic [1:0] lpfo;
     logic [9:0] dout;
     logic       clk = 1'b0;
 
@@ -30,12 +31,14 @@ module bulroic_cosim (
         .gain  (pins_in[8:7]),
         .cdsg  (pins_in[6:5]),
         .trim  (pins_in[4:0]),
+        .lpf   (pins_in[13:12]),
+        .cal   (pins_in[14]),
         .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
-        .cfen, .cdsen, .trimo, .gate,
+        .cfen, .cdsen, .trimo, .lpfo, .gate,
         .dout, .valid, .ovr, .unr
     );
 
     assign phases_out = {~rst, ~s1, ~sin, can, ~rrst, ~az, ~clr, strobe};
-    assign pins_out = {cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
+    assign pins_out = {lpfo, cfen, cdsen, trimo, gate, dout, valid, ovr, unr};
 
 endmodule
