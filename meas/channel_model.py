@@ -27,7 +27,7 @@ PARAM_NAMES = (
     "ft_on_fc",
     "ft_step_fc",
     "ft_net_fc",
-    "lpf_tau_us",
+    *(f"lpf_tau_us_{code}" for code in range(4)),
     *(f"cds_gain_{gain}" for gain in range(4)),
     *(f"cds_reset_v_{gain}" for gain in range(4)),
     "ramp_held_v",
@@ -36,12 +36,16 @@ PARAM_NAMES = (
     "cmp_offset_v",
     "cmp_gain",
     "cmp_delay_ns",
+    "can_base_ff",
+    "can_unit_ff",
 )
 
 # the numbers that the model's own reader takes: no inf, nan, hex or underscores
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 RESULT = re.compile(r"^result (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
 LINE_KEYS = ("charge_pc", "gain", "cdsg", "trim")
+# the LPF code and the calibration line are 0 unless a line gives them
+SETTING_TOPS = {"gain": 3, "cdsg": 3, "trim": 31, "lpf": 3, "cal": 1}
 
 
 def parse_number(word, where):
@@ -93,14 +97,14 @@ def write_params(path, params):
 
 
 def line_row(line, index):
-    if set(line) != set(LINE_KEYS):
-        raise ValueError(f"line {index} has keys {sorted(line)}, not {list(LINE_KEYS)}")
+    if not set(LINE_KEYS) <= set(line) <= set(LINE_KEYS) | set(SETTING_TOPS):
+        raise ValueError(f"line {index} has keys {sorted(line)}, not {list(LINE_KEYS)} and perhaps lpf and cal")
     charge = float(line["charge_pc"])
     if not math.isfinite(charge):
         raise ValueError(f"line {index}: charge {charge}")
     settings = []
-    for key, top in (("gain", 3), ("cdsg", 3), ("trim", 31)):
-        value = line[key]
+    for key, top in SETTING_TOPS.items():
+        value = line.get(key, 0)
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
             raise ValueError(f"line {index}: {key} {value!r} is not an integer from 0 to {top}")
         settings.append(str(value))

@@ -8,10 +8,12 @@ module bulroic_analog (
     input  logic       az,
     input  logic       clr,
     input  logic       gate,
+    input  logic       can,
     input  logic       strobe,
     input  logic [2:0] cfen,
     input  logic [2:0] cdsen,
     input  logic [4:0] trimo,
+    input  logic [1:0] lpfo,
     input  real        charge_pc,
     output logic       comp,
     output real        out,
@@ -21,6 +23,8 @@ module bulroic_analog (
 );
 
     localparam real VREF_INT = 0.7;
+    localparam real VPOS = 1.7;
+    localparam real VCAL = 0.5;
     localparam real COUNT_NS = 20.0;
     localparam real STEP_NS = 5.0;
 
@@ -31,15 +35,17 @@ module bulroic_analog (
     localparam int FT_STEP = 6;
     localparam int FT_NET = 7;
     localparam int LPF_TAU = 8;
-    localparam int CDS_GAIN = 9;
-    localparam int CDS_RESET = 13;
-    localparam int RAMP_HELD = 17;
-    localparam int RAMP_START = 18;
-    localparam int RAMP_SLOPE = 19;
-    localparam int CMP_OFFSET = 20;
-    localparam int CMP_GAIN = 21;
-    localparam int CMP_DELAY = 22;
-    localparam int PARAMS = 23;
+    localparam int CDS_GAIN = 12;
+    localparam int CDS_RESET = 16;
+    localparam int RAMP_HELD = 20;
+    localparam int RAMP_START = 21;
+    localparam int RAMP_SLOPE = 22;
+    localparam int CMP_OFFSET = 23;
+    localparam int CMP_GAIN = 24;
+    localparam int CMP_DELAY = 25;
+    localparam int CAN_BASE = 26;
+    localparam int CAN_UNIT = 27;
+    localparam int PARAMS = 28;
 
     real value [PARAMS];
     bit  given [PARAMS];
@@ -53,8 +59,10 @@ module bulroic_analog (
     real int_gain_v_per_pc [4];
     real cds_gain [4];
     real cds_reset_v [4];
-    real tft_tau_ns, lpf_tau_ns;
+    real lpf_tau_ns [4];
+    real tft_tau_ns;
     real ft_on_pc, ft_step_pc, ft_net_pc;
+    real can_base_pf, can_unit_pf;
     real ramp_held_v, ramp_start_v, ramp_slope_v_per_count, cmp_offset_v, cmp_gain, cmp_delay_ns;
 
     function automatic string param_name(input int index);
@@ -63,16 +71,18 @@ module bulroic_analog (
             FT_ON: return "ft_on_fc";
             FT_STEP: return "ft_step_fc";
             FT_NET: return "ft_net_fc";
-            LPF_TAU: return "lpf_tau_us";
             RAMP_HELD: return "ramp_held_v";
             RAMP_START: return "ramp_start_v";
             RAMP_SLOPE: return "ramp_slope_v_per_count";
             CMP_OFFSET: return "cmp_offset_v";
             CMP_GAIN: return "cmp_gain";
             CMP_DELAY: return "cmp_delay_ns";
+            CAN_BASE: return "can_base_ff";
+            CAN_UNIT: return "can_unit_ff";
         endcase
         if (index >= CDS_RESET) return $sformatf("cds_reset_v_%0d", index - CDS_RESET);
         if (index >= CDS_GAIN) return $sformatf("cds_gain_%0d", index - CDS_GAIN);
+        if (index >= LPF_TAU) return $sformatf("lpf_tau_us_%0d", index - LPF_TAU);
         return $sformatf("int_gain_v_per_pc_%0d", index - INT_GAIN);
     endfunction
 
@@ -132,9 +142,9 @@ module bulroic_analog (
             int_gain_v_per_pc[g] = value[INT_GAIN + g];
             cds_gain[g] = value[CDS_GAIN + g];
             cds_reset_v[g] = value[CDS_RESET + g];
+            lpf_tau_ns[g] = 1e3 * value[LPF_TAU + g];
         end
         tft_tau_ns = 1e3 * value[TFT_TAU];
-        lpf_tau_ns = 1e3 * value[LPF_TAU];
         ft_on_pc = 1e-3 * value[FT_ON];
         ft_step_pc = 1e-3 * value[FT_STEP];
         ft_net_pc = 1e-3 * value[FT_NET];
@@ -144,11 +154,15 @@ module bulroic_analog (
         cmp_offset_v = value[CMP_OFFSET];
         cmp_gain = value[CMP_GAIN];
         cmp_delay_ns = value[CMP_DELAY];
-        if (!(tft_tau_ns > 0 && lpf_tau_ns > 0 && ramp_slope_v_per_count > 0 && cmp_gain > 0 && cmp_delay_ns >= 0))
+        can_base_pf = 1e-3 * value[CAN_BASE];
+        can_unit_pf = 1e-3 * value[CAN_UNIT];
+        if (!(tft_tau_ns > 0 && ramp_slope_v_per_count > 0 && cmp_gain > 0 && cmp_delay_ns >= 0))
             $fatal(1, "model: time constants, ramp slope, comparator gain and delay must be positive");
+        if (!(can_base_pf >= 0 && can_unit_pf > 0))
+            $fatal(1, "model: the canceller's capacitances must be positive");
         for (int g = 0; g < 4; g++)
-            if (!(int_gain_v_per_pc[g] > 0 && cds_gain[g] > 0))
-                $fatal(1, "model: integrator and CDS gains must be positive");
+            if (!(int_gain_v_per_pc[g] > 0 && cds_gain[g] > 0 && lpf_tau_ns[g] > 0))
+                $fatal(1, "model: integrator and CDS gains and LPF time constants must be positive");
 
         t_last = $realtime;
         out = VREF_INT;
@@ -162,8 +176,10 @@ module bulroic_analog (
 
     // control inputs as the blocks last saw them
     logic rst_on = 1'b1, s1_on = 1'b1, sin_on = 1'b1, rrst_on = 1'b1, az_on = 1'b1, clr_on = 1'b1, gate_on = 1'b0;
+    logic can_on = 1'b0;
     logic [2:0] cf_banks = 3'b000, cds_banks = 3'b111;
     logic [4:0] trim_code = 5'd0;
+    logic [1:0] lpf_code = 2'd0;
 
     function automatic bit known(input logic [4:0] level, input string name);
         if (!$isunknown(level)) return 1'b1;
@@ -190,8 +206,14 @@ module bulroic_analog (
         return q_from + (charge_pc - q_from) * (1.0 - $exp(-(t - t_gate_on) / tft_tau_ns));
     endfunction
 
+    // The gate edge carries the TFT's share of the residual and the CAN edge the canceller's,
+    // C(TRIM) (VPOS - VCAL) of signal sign, so a calibration line sees the canceller alone.
+    function automatic real canceller_pc();
+        return (can_base_pf + trim_code * can_unit_pf) * (VPOS - VCAL);
+    endfunction
+
     function automatic real gate_residual_pc();
-        return ft_on_pc + trim_code * ft_step_pc;
+        return ft_on_pc + trim_code * ft_step_pc - canceller_pc();
     endfunction
 
     function automatic real integrator_out(input real t);
@@ -199,10 +221,11 @@ module bulroic_analog (
         return VREF_INT + charge_gain(cf_banks) * (q_pixel(t) + q_feedthrough);
     endfunction
 
-    // lpf: one pole, exact over a step for OUT held at the step's middle
+    // lpf: one pole of the LPF code's time constant, exact over a step for OUT held at the
+    // step's middle, and preset to VREF_INT in reset
 
     function automatic real lpf_step(input real v, input real vin, input real dt);
-        return vin + (v - vin) * $exp(-dt / lpf_tau_ns);
+        return vin + (v - vin) * $exp(-dt / lpf_tau_ns[lpf_code]);
     endfunction
 
     // cds: VCDS = cds_reset_v - cds_gain (VLPF - VLPF at S1's fall), held once SIN falls
@@ -251,7 +274,7 @@ module bulroic_analog (
         real now = $realtime;
         real dt = now - t_last;
         if (!loaded || dt <= 0) return;
-        vlpf = lpf_step(vlpf, integrator_out(t_last + 0.5 * dt), dt);
+        vlpf = rst_on ? VREF_INT : lpf_step(vlpf, integrator_out(t_last + 0.5 * dt), dt);
         out = integrator_out(now);
         if (s1_on) vcds = cds_reset_of(cds_banks);
         else if (sin_on) vcds = cds_out(vlpf);
@@ -290,6 +313,15 @@ module bulroic_analog (
                 if (!rst_on) q_feedthrough += -gate_residual_pc() + ft_net_pc;
             end
             gate_on = gate;
+            out = integrator_out($realtime);
+        end
+    end
+
+    always @(can) begin
+        advance();
+        if (known(can, "CAN") && can !== can_on) begin
+            if (!rst_on) q_feedthrough += can ? canceller_pc() : -canceller_pc();
+            can_on = can;
             out = integrator_out($realtime);
         end
     end
@@ -346,6 +378,11 @@ module bulroic_analog (
         if (known(trimo, "TRIMO")) trim_code = trimo;
     end
 
+    always @(lpfo) begin
+        advance();
+        if (known(lpfo, "LPFO")) lpf_code = lpfo;
+    end
+
     // strobed decision into the hold latch, shown cmp_delay_ns after the edge; CLR clears it
 
     logic held = 1'b0;
@@ -381,6 +418,8 @@ module bulroic_channel (
     input  logic [1:0] gain,
     input  logic [1:0] cdsg,
     input  logic [4:0] trim,
+    input  logic [1:0] lpf,
+    input  logic       cal,
     input  real        charge_pc,
     output logic [9:0] dout,
     output logic       valid,
@@ -391,18 +430,19 @@ module bulroic_channel (
     logic       rst, s1, sin, can, rrst, az, clr, strobe, gate, comp;
     logic [2:0] cfen, cdsen;
     logic [4:0] trimo;
+    logic [1:0] lpfo;
     real        out, vlpf, vcds, vramp;
 
     bulroic_ctrl control (
-        .clk, .rst_n, .start, .comp, .gain, .cdsg, .trim,
+        .clk, .rst_n, .start, .comp, .gain, .cdsg, .trim, .lpf, .cal,
         .rst, .s1, .sin, .can, .rrst, .az, .clr, .strobe,
-        .cfen, .cdsen, .trimo, .gate,
+        .cfen, .cdsen, .trimo, .lpfo, .gate,
         .dout, .valid, .ovr, .unr
     );
 
     bulroic_analog analog (
-        .rst, .s1, .sin, .rrst, .az, .clr, .gate, .strobe,
-        .cfen, .cdsen, .trimo, .charge_pc,
+        .rst, .s1, .sin, .rrst, .az, .clr, .gate, .can, .strobe,
+        .cfen, .cdsen, .trimo, .lpfo, .charge_pc,
         .comp, .out, .vlpf, .vcds, .vramp
     );
 
@@ -410,7 +450,7 @@ endmodule
 
 module bulroic_channel_run;
 
-    localparam int LINE_LIMIT = 4096;
+    localparam int LINE_LIMIT = 8192;
     localparam int GAP_COUNTS = 50;
 
     logic       clk = 1'b0;
@@ -419,11 +459,13 @@ module bulroic_channel_run;
     logic [1:0] gain = 2'd0;
     logic [1:0] cdsg = 2'd0;
     logic [4:0] trim = 5'd0;
+    logic [1:0] lpf = 2'd0;
+    logic       cal = 1'b0;
     real        charge_pc = 0.0;
     logic [9:0] dout;
     logic       valid, ovr, unr;
 
-    bulroic_channel channel (.clk, .rst_n, .start, .gain, .cdsg, .trim, .charge_pc, .dout, .valid, .ovr, .unr);
+    bulroic_channel channel (.clk, .rst_n, .start, .gain, .cdsg, .trim, .lpf, .cal, .charge_pc, .dout, .valid, .ovr, .unr);
 
     always #10 clk = !clk;
 
@@ -431,7 +473,7 @@ module bulroic_channel_run;
         string params_path, lines_path, text, rest;
         int file, found, line, number, counts;
         real charge;
-        int line_gain, line_cdsg, line_trim;
+        int line_gain, line_cdsg, line_trim, line_lpf, line_cal;
 
         if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params=FILE");
         if (!$value$plusargs("lines=%s", lines_path)) $fatal(1, "no +lines=FILE");
@@ -449,13 +491,15 @@ module bulroic_channel_run;
         number = 0;
         while ($fgets(text, file)) begin
             number++;
-            found = $sscanf(text, "%f %d %d %d %s", charge, line_gain, line_cdsg, line_trim, rest);
+            found = $sscanf(text, "%f %d %d %d %d %d %s", charge, line_gain, line_cdsg, line_trim, line_lpf, line_cal, rest);
             if (found <= 0) continue;
-            if (found != 4) $fatal(1, "%s:%0d is not a charge, gain, cdsg and trim", lines_path, number);
+            if (found != 6) $fatal(1, "%s:%0d is not a charge, gain, cdsg, trim, lpf and cal", lines_path, number);
             charge_pc = charge;
             gain = line_gain;
             cdsg = line_cdsg;
             trim = line_trim;
+            lpf = line_lpf;
+            cal = line_cal;
 
             @(negedge clk) start = 1'b1;
             @(negedge clk) start = 1'b0;

@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from meas import channel_model
+from meas.line_timing import read_counts, setting_counts
 
 NOMINAL = {
     **{f"int_gain_v_per_pc_{gain}": 2.0 / 2 ** gain for gain in range(4)},
@@ -11,7 +12,7 @@ NOMINAL = {
     "ft_on_fc": 0.0,
     "ft_step_fc": 0.0,
     "ft_net_fc": 0.0,
-    "lpf_tau_us": 0.8,
+    **{f"lpf_tau_us_{code}": tau for code, tau in enumerate((0.8, 1.3, 2.8, 3.3))},
     **{f"cds_gain_{gain}": 2.0 ** gain for gain in range(4)},
     **{f"cds_reset_v_{gain}": 2.2 for gain in range(4)},
     "ramp_held_v": 0.65,
@@ -20,6 +21,8 @@ NOMINAL = {
     "cmp_offset_v": 0.0,
     "cmp_gain": 1.0,
     "cmp_delay_ns": 10.0,
+    "can_base_ff": 83.0,
+    "can_unit_ff": 16.1,
 }
 
 # the gate is on for 800 counts of 20 ns
@@ -27,8 +30,8 @@ TRANSFERRED = 1 - math.exp(-16.0 / 2.8)
 LSB_V = 1.5625e-3
 
 
-def line(charge_pc, gain=0, cdsg=0, trim=16):
-    return {"charge_pc": charge_pc, "gain": gain, "cdsg": cdsg, "trim": trim}
+def line(charge_pc, gain=0, cdsg=0, trim=16, **settings):
+    return {"charge_pc": charge_pc, "gain": gain, "cdsg": cdsg, "trim": trim, **settings}
 
 
 def ideal_net(charge_pc, gain=0, cdsg=0):
@@ -116,7 +119,7 @@ def test_read_params_round_trip(tmp_path):
     channel_model.write_params(tmp_path / "params.txt", NOMINAL)
     assert channel_model.read_params(tmp_path / "params.txt") == NOMINAL
     assert channel_model.read_params(write(tmp_path / "commented.txt", extra="   # trailing note\n\n")) == NOMINAL
-    assert len(channel_model.PARAM_NAMES) == len(set(channel_model.PARAM_NAMES)) == 23
+    assert len(channel_model.PARAM_NAMES) == len(set(channel_model.PARAM_NAMES)) == 28
 
 
 @pytest.mark.parametrize("edit", ["missing", "repeated", "unknown", "garbled", "nan", "inf", "underscore", "extra word",
@@ -125,7 +128,7 @@ def test_read_params_is_strict(tmp_path, edit):
     params = dict(NOMINAL)
     extra = ""
     if edit == "missing":
-        del params["lpf_tau_us"]
+        del params["lpf_tau_us_2"]
     elif edit == "repeated":
         extra = "cds_gain_2 4.0\n"
     elif edit == "unknown":
@@ -162,7 +165,7 @@ def test_model_reader_stops_on_a_bad_file(image, tmp_path, extra):
     if "cmp_delay_ns" in extra or not extra:
         del params["cmp_delay_ns"]
     write(tmp_path / "params.txt", params, extra)
-    (tmp_path / "lines.txt").write_text("0 0 0 16\n")
+    (tmp_path / "lines.txt").write_text("0 0 0 16 0 0\n")
     done = subprocess.run(["vvp", "-n", str(image), "+params=params.txt", "+lines=lines.txt"],
                           cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0
@@ -172,7 +175,7 @@ def test_model_reader_stops_on_a_bad_file(image, tmp_path, extra):
 
 def test_model_reader_takes_a_good_file(image, tmp_path):
     write(tmp_path / "params.txt")
-    (tmp_path / "lines.txt").write_text("0.08 0 0 16\n")
+    (tmp_path / "lines.txt").write_text("0.08 0 0 16 0 0\n")
     done = subprocess.run(["vvp", "-n", str(image), "+params=params.txt", "+lines=lines.txt"],
                           cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0
@@ -210,6 +213,66 @@ def test_run_lines_rejects_bad_lines(tmp_path):
         channel_model.run_lines(NOMINAL, [{"charge_pc": 0.08, "gain": 4, "cdsg": 0, "trim": 16}], tmp_path)
     with pytest.raises(ValueError):
         channel_model.run_lines(NOMINAL, [{"charge_pc": 0.08, "gain": 0, "cdsg": 0}], tmp_path)
+
+
+@pytest.mark.parametrize("settings", [{"lpf": 4}, {"lpf": -1}, {"cal": 2}, {"cal": True}, {"lpf": 1.0}, {"tau": 1}])
+def test_run_lines_rejects_bad_settings(tmp_path, settings):
+    with pytest.raises(ValueError):
+        channel_model.run_lines(NOMINAL, [line(0.08, **settings)], tmp_path)
+
+
+def test_model_reader_stops_on_a_short_line(image, tmp_path):
+    write(tmp_path / "params.txt")
+    (tmp_path / "lines.txt").write_text("0.08 0 0 16\n")
+    done = subprocess.run(["vvp", "-n", str(image), "+params=params.txt", "+lines=lines.txt"],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "result 0" not in done.stdout
+
+
+# calibration lines and LPF codes
+
+def calibration_codes(trim):
+    """Net code of a settled calibration line at CF 0.5 pF and x1: C(TRIM) (VPOS - VCAL) through 2 V/pC."""
+    charge_pc = 1e-3 * (NOMINAL["can_base_ff"] + trim * NOMINAL["can_unit_ff"]) * 1.2
+    return NOMINAL["int_gain_v_per_pc_0"] * charge_pc / LSB_V
+
+
+@pytest.fixture(scope="module")
+def calibration(tmp_path_factory):
+    lines = [line(0.0), line(0.0, trim=0, cal=1), line(0.0, trim=16, cal=1), line(0.0, trim=31, cal=1),
+             line(0.4, trim=16, cal=1), line(0.08, lpf=3), line(0.08), line(0.0, trim=16, cal=1, lpf=2)]
+    return channel_model.run_lines(NOMINAL, lines, tmp_path_factory.mktemp("calibration"))
+
+
+def test_calibration_charge_per_code(calibration):
+    dark = calibration[0]["code"]
+    # 127.5, 523.2 and 880.0 codes over the dark line
+    for index, trim in ((1, 0), (2, 16), (3, 31)):
+        assert abs(calibration[index]["code"] - dark - calibration_codes(trim)) <= 1
+    assert calibration[2]["vcds_v"] == pytest.approx(2.2 - LSB_V * calibration_codes(16), abs=0.5e-3)
+    for result in calibration:
+        assert result["ovr"] == 0 and result["unr"] == 0
+
+
+def test_calibration_leaves_the_pixel_on_the_panel(calibration):
+    assert calibration[4]["code"] == calibration[2]["code"]
+
+
+def test_settled_lpf_codes_read_alike(calibration):
+    assert calibration[5]["code"] == calibration[6]["code"]
+    assert calibration[7]["code"] == calibration[2]["code"]
+
+
+def test_calibration_line_settles_with_its_lpf_code(tmp_path):
+    # a 23 us pole at code 11 leaves exp(-(SIN_END_3 - S1_END) 20 ns / 23 us) of the step unsettled
+    counts = read_counts()
+    settled = 1 - math.exp(-(setting_counts(counts, 3)[0] - counts["S1_END"]) * 20e-3 / 23.0)
+    params = dict(NOMINAL, lpf_tau_us_3=23.0)
+    dark, slow, fast = channel_model.run_lines(
+        params, [line(0.0), line(0.0, trim=16, cal=1, lpf=3), line(0.0, trim=16, cal=1)], tmp_path)
+    assert abs(slow["code"] - dark["code"] - settled * calibration_codes(16)) <= 1
+    assert abs(fast["code"] - dark["code"] - calibration_codes(16)) <= 1
 
 
 def test_run_lines_fails_without_the_cell_models(tmp_path, monkeypatch):

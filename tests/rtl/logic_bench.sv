@@ -14,7 +14,14 @@ module logic_bench;
     localparam real CMP_GAIN = 1.0;
     localparam real CMP_DELAY_NS = 10.0;
     localparam real TFT_TAU_US = 2.8;
-    localparam real LPF_TAU_US = 0.8;
+    localparam real LPF_TAU_US_0 = 0.8;
+    localparam real LPF_TAU_US_1 = 1.3;
+    localparam real LPF_TAU_US_2 = 2.8;
+    localparam real LPF_TAU_US_3 = 3.3;
+    localparam real VPOS = 1.7;
+    localparam real VCAL = 0.5;
+    localparam real CAN_BASE_FF = 83.0;
+    localparam real CAN_UNIT_FF = 16.1;
     // 0.4 pC from the TFT less the canceller's 0.1 pC base, and a net residue that keeps the
     // dark line off a code boundary
     localparam real FT_ON_FC = -300.0;
@@ -38,11 +45,13 @@ module logic_bench;
     logic [1:0] gain = 2'd0;
     logic [1:0] cdsg = 2'd0;
     logic [4:0] trim = 5'd16;
+    logic [1:0] lpf = 2'd0;
+    logic       cal = 1'b0;
     real        charge_pc = 0.0;
     logic [9:0] dout;
     logic       valid, ovr, unr;
 
-    bulroic_channel channel (.clk, .rst_n, .start, .gain, .cdsg, .trim, .charge_pc, .dout, .valid, .ovr, .unr);
+    bulroic_channel channel (.clk, .rst_n, .start, .gain, .cdsg, .trim, .lpf, .cal, .charge_pc, .dout, .valid, .ovr, .unr);
 
     always #10 clk = !clk;
 
@@ -53,7 +62,9 @@ module logic_bench;
 
     always @(posedge channel.strobe) strobe_edges++;
 
-    int rst_end, az_end, s1_end, gate_end, sin_end, line_end;
+    int rst_end, az_end, s1_end, gate_end;
+    int sin_ends [4];
+    int line_ends [4];
 
     task automatic check(input bit ok, input string what);
         checks++;
@@ -85,28 +96,53 @@ module logic_bench;
         return 1e-3 * (FT_ON_FC + t * FT_STEP_FC);
     endfunction
 
-    function automatic real out_in_gate(input real q, input int g, input int t, input real since_ns);
+    // the canceller's charge on a calibration line, C(TRIM) (VPOS - VCAL)
+    function automatic real lpf_tau_us(input int l);
+        return l == 0 ? LPF_TAU_US_0 : l == 1 ? LPF_TAU_US_1 : l == 2 ? LPF_TAU_US_2 : LPF_TAU_US_3;
+    endfunction
+
+    function automatic real calibration_pc(input int t);
+        return 1e-3 * (CAN_BASE_FF + t * CAN_UNIT_FF) * (VPOS - VCAL);
+    endfunction
+
+    function automatic real out_in_gate(input real q, input int g, input int t, input real since_ns, input bit calibration);
+        if (calibration) return VREF_INT + charge_gain(g) * calibration_pc(t);
         return VREF_INT + charge_gain(g) * (residual_pc(t) + q * (1.0 - $exp(-since_ns / (1e3 * TFT_TAU_US))));
     endfunction
 
-    // VLPF when SIN falls: the one-pole response to OUT's exponential rise, then its settling after the gate
-    function automatic real held_vlpf(input real q, input int g, input int t);
+    // a one-pole LPF's response to 1 - exp(-t / tau_pixel), the double pole where the two are equal
+    function automatic real pixel_through_lpf(input real t_ns, input real tau_pixel, input real tau_lpf);
+        if ($abs(tau_pixel - tau_lpf) < 1e-6 * tau_pixel)
+            return 1.0 - (1.0 + t_ns / tau_lpf) * $exp(-t_ns / tau_lpf);
+        return 1.0 - (tau_pixel * $exp(-t_ns / tau_pixel) - tau_lpf * $exp(-t_ns / tau_lpf)) / (tau_pixel - tau_lpf);
+    endfunction
+
+    // VLPF settle_ns after the gate's end. A signal line sees the residual's step and OUT's
+    // exponential rise in the gate, then its settling after the gate; a calibration line sees
+    // one step at S1_END, and its time counts from there.
+    function automatic real vlpf_at(input real q, input int g, input int t, input int l, input bit calibration,
+                                    input real settle_ns);
         real tau_pixel = 1e3 * TFT_TAU_US;
-        real tau_lpf = 1e3 * LPF_TAU_US;
+        real tau_lpf = 1e3 * lpf_tau_us(l);
         real gate_ns = (gate_end - s1_end) * COUNT_NS;
-        real settle_ns = (sin_end - gate_end) * COUNT_NS;
-        real final_in_gate = VREF_INT + charge_gain(g) * (residual_pc(t) + q);
-        real rise = charge_gain(g) * q;
-        real lag = tau_pixel / (tau_pixel - tau_lpf);
-        real at_gate_off = final_in_gate - rise * lag * $exp(-gate_ns / tau_pixel)
-                           + (VREF_INT - final_in_gate + rise * lag) * $exp(-gate_ns / tau_lpf);
-        real after = VREF_INT + charge_gain(g) * (q * (1.0 - $exp(-gate_ns / tau_pixel)) + 1e-3 * FT_NET_FC);
+        real at_gate_off, after;
+        if (calibration)
+            return VREF_INT + charge_gain(g) * calibration_pc(t) * (1.0 - $exp(-settle_ns / tau_lpf));
+        at_gate_off = VREF_INT + charge_gain(g) * (residual_pc(t) * (1.0 - $exp(-gate_ns / tau_lpf))
+                                                   + q * pixel_through_lpf(gate_ns, tau_pixel, tau_lpf));
+        after = VREF_INT + charge_gain(g) * (q * (1.0 - $exp(-gate_ns / tau_pixel)) + 1e-3 * FT_NET_FC);
         return after + (at_gate_off - after) * $exp(-settle_ns / tau_lpf);
     endfunction
 
+    // VLPF when SIN falls
+    function automatic real held_vlpf(input real q, input int g, input int t, input int l, input bit calibration);
+        return vlpf_at(q, g, t, l, calibration, (sin_ends[l] - (calibration ? s1_end : gate_end)) * COUNT_NS);
+    endfunction
+
     // position on the ramp in codes; the code is its integer part
-    function automatic real ramp_position(input real q, input int g, input int c, input int t);
-        real vcds = VREF_CDS - cds_gain(c) * (held_vlpf(q, g, t) - VREF_INT);
+    function automatic real ramp_position(input real q, input int g, input int c, input int t,
+                                          input int l = 0, input bit calibration = 1'b0);
+        real vcds = VREF_CDS - cds_gain(c) * (held_vlpf(q, g, t, l, calibration) - VREF_INT);
         return (PEDESTAL_V + CMP_OFFSET_V + CMP_GAIN * (VREF_CDS - vcds)) / SLOPE_V;
     endfunction
 
@@ -142,31 +178,39 @@ module logic_bench;
     // an unknown bit makes the reduction unknown; Icarus misread $isunknown over these 33 bits
     function automatic bit outputs_known();
         return (^{channel.rst, channel.s1, channel.sin, channel.can, channel.rrst, channel.az, channel.clr, channel.strobe,
-                  channel.gate, channel.cfen, channel.cdsen, channel.trimo, dout, valid, ovr, unr}) !== 1'bx;
+                  channel.gate, channel.cfen, channel.cdsen, channel.trimo, channel.lpfo, dout, valid, ovr, unr}) !== 1'bx;
     endfunction
 
     task automatic after_reset(input string name);
         check(all_idle() && channel.strobe === 1'b0, $sformatf("%s: phases idle after reset", name));
         check(valid === 1'b0 && ovr === 1'b0 && unr === 1'b0 && dout === 10'd0,
               $sformatf("%s: VALID %b OVR %b UNR %b DOUT %b after reset", name, valid, ovr, unr, dout));
-        check(channel.cfen === 3'b000 && channel.cdsen === 3'b111 && channel.trimo === 5'd0,
-              $sformatf("%s: configuration %b %b %b after reset", name, channel.cfen, channel.cdsen, channel.trimo));
+        check(channel.cfen === 3'b000 && channel.cdsen === 3'b111 && channel.trimo === 5'd0 && channel.lpfo === 2'd0,
+              $sformatf("%s: configuration %b %b %b %b after reset", name, channel.cfen, channel.cdsen, channel.trimo,
+                        channel.lpfo));
     endtask
 
     // One line from START, with the sequencer's outputs checked at every count. A disturbance
-    // is a START pulse and changed pins inside the line, or a reset at disturb_at counts.
+    // is a START pulse and changed pins inside the line, or a reset at disturb_at counts. l is
+    // the LPF code, and a calibration line keeps the gate low and CAN high to the line's end.
     task automatic line(input string name, input real q, input int g, input int c, input int t,
-                        input int disturb = NONE, input int disturb_at = 0);
+                        input int disturb = NONE, input int disturb_at = 0, input int l = 0, input bit calibration = 1'b0);
         int k, k_valid, strobes_seen, strobe_edges_before, phase_errors, strobe_errors, unknown_counts;
         int code, valid_errors, clear_errors;
+        int sin_end, line_end, can_end;
         bit comp_at_start, captured, aborted;
-        real position, out_probe, vcds_first;
+        real position, out_probe, vlpf_probe, vlpf_expected, vcds_first;
 
+        sin_end = sin_ends[l];
+        line_end = line_ends[l];
+        can_end = calibration ? line_end + 1 : gate_end;
         charge_pc = q;
         gain = g;
         cdsg = c;
         trim = t;
-        position = ramp_position(q, g, c, t);
+        lpf = l;
+        cal = calibration;
+        position = ramp_position(q, g, c, t, l, calibration);
         comp_at_start = channel.comp;
         strobe_edges_before = strobe_edges;
         k_valid = -1;
@@ -192,7 +236,7 @@ module logic_bench;
             if (k == 0) start = 1'b0;
             if (!outputs_known()) unknown_counts++;
             if (channel.rst !== (k < rst_end || k > line_end) || channel.s1 !== (k < s1_end || k > line_end)
-                || channel.gate !== (k >= s1_end && k < gate_end) || channel.can !== (k >= s1_end && k < gate_end)
+                || channel.gate !== (!calibration && k >= s1_end && k < gate_end) || channel.can !== (k >= s1_end && k < can_end)
                 || channel.sin !== (k < sin_end || k > line_end) || channel.rrst !== (k < sin_end || k > line_end)
                 || channel.az !== (k < az_end || k > line_end))
                 phase_errors++;
@@ -200,15 +244,23 @@ module logic_bench;
             if (channel.clr !== (k < sin_end || k > line_end || valid === 1'b1)) clear_errors++;
             if (k == 0) check(valid === 1'b0 && ovr === 1'b0 && unr === 1'b0,
                               $sformatf("%s: VALID and flags cleared at START", name));
-            if (k == 1) check(channel.cfen === cfen_of(g) && channel.cdsen === cdsen_of(c) && channel.trimo === t,
-                              $sformatf("%s: CFEN %b CDSEN %b TRIMO %0d for GAIN %0d CDSG %0d TRIM %0d",
-                                        name, channel.cfen, channel.cdsen, channel.trimo, g, c, t));
+            if (k == 1) check(channel.cfen === cfen_of(g) && channel.cdsen === cdsen_of(c) && channel.trimo === t
+                              && channel.lpfo === l,
+                              $sformatf("%s: CFEN %b CDSEN %b TRIMO %0d LPFO %0d for GAIN %0d CDSG %0d TRIM %0d LPF %0d",
+                                        name, channel.cfen, channel.cdsen, channel.trimo, channel.lpfo, g, c, t, l));
             if (k == s1_end + PROBE_COUNTS) begin
                 #2 out_probe = channel.out;
-                check(out_probe > out_in_gate(q, g, t, PROBE_COUNTS * COUNT_NS + 10.0) - OUT_TOLERANCE_V
-                      && out_probe < out_in_gate(q, g, t, PROBE_COUNTS * COUNT_NS + 10.0) + OUT_TOLERANCE_V,
+                check(out_probe > out_in_gate(q, g, t, PROBE_COUNTS * COUNT_NS + 10.0, calibration) - OUT_TOLERANCE_V
+                      && out_probe < out_in_gate(q, g, t, PROBE_COUNTS * COUNT_NS + 10.0, calibration) + OUT_TOLERANCE_V,
                       $sformatf("%s: OUT %.4f V in the gate, expected %.4f V", name, out_probe,
-                                out_in_gate(q, g, t, PROBE_COUNTS * COUNT_NS + 10.0)));
+                                out_in_gate(q, g, t, PROBE_COUNTS * COUNT_NS + 10.0, calibration)));
+            end
+            // VLPF on its way to the held level, which tells the LPF codes apart
+            if (k == (calibration ? s1_end : gate_end) + PROBE_COUNTS) begin
+                #2 vlpf_probe = channel.vlpf;
+                vlpf_expected = vlpf_at(q, g, t, l, calibration, PROBE_COUNTS * COUNT_NS + 10.0);
+                check(vlpf_probe > vlpf_expected - OUT_TOLERANCE_V && vlpf_probe < vlpf_expected + OUT_TOLERANCE_V,
+                      $sformatf("%s: VLPF %.4f V settling, expected %.4f V", name, vlpf_probe, vlpf_expected));
             end
             if (valid === 1'b1 && !captured) begin
                 captured = 1'b1;
@@ -224,11 +276,13 @@ module logic_bench;
                 gain = g ^ 2'd1;
                 cdsg = c ^ 2'd2;
                 trim = t ^ 5'd9;
+                lpf = l ^ 2'd3;
+                cal = !calibration;
             end
             if (disturb == START_INSIDE && (k == disturb_at + 1 || k == sin_end + 51)) start = 1'b0;
             if (disturb == START_INSIDE && k == disturb_at + 2)
-                check(channel.cfen === cfen_of(g) && channel.cdsen === cdsen_of(c) && channel.trimo === t,
-                      $sformatf("%s: configuration kept when the pins change inside the line", name));
+                check(channel.cfen === cfen_of(g) && channel.cdsen === cdsen_of(c) && channel.trimo === t
+                      && channel.lpfo === l, $sformatf("%s: configuration kept when the pins change inside the line", name));
 
             if (disturb == RESET_CLOCK_LOW && k == disturb_at) begin
                 #3 rst_n = 1'b0;
@@ -274,8 +328,8 @@ module logic_bench;
             check(code_fits(code, position) && flag_fits(ovr, position, 1024.0, 1'b0) && flag_fits(unr, position, 1.0, 1'b1),
                   $sformatf("%s: code %0d OVR %b UNR %b, expected %.2f on the ramp (COMP %b at START)",
                             name, code, ovr, unr, position, comp_at_start));
-            $display("line %-22s q %7.4f pC  gain %0d cdsg %0d trim %2d  code %4d ovr %b unr %b  expected %8.2f  vcds %.4f",
-                     name, q, g, c, t, code, ovr, unr, position, vcds_first);
+            $display("line %-24s q %7.4f pC  gain %0d cdsg %0d trim %2d lpf %0d cal %0d  code %4d ovr %b unr %b  expected %8.2f  vcds %.4f",
+                     name, q, g, c, t, l, calibration, code, ovr, unr, position, vcds_first);
         end
         check(channel.analog.unknown_inputs == 0, $sformatf("%s: the analog saw no unknown control input", name));
 
@@ -299,7 +353,9 @@ module logic_bench;
         channel.analog.set_param("ft_on_fc", FT_ON_FC);
         channel.analog.set_param("ft_step_fc", FT_STEP_FC);
         channel.analog.set_param("ft_net_fc", FT_NET_FC);
-        channel.analog.set_param("lpf_tau_us", LPF_TAU_US);
+        for (int l = 0; l < 4; l++) channel.analog.set_param($sformatf("lpf_tau_us_%0d", l), lpf_tau_us(l));
+        channel.analog.set_param("can_base_ff", CAN_BASE_FF);
+        channel.analog.set_param("can_unit_ff", CAN_UNIT_FF);
         channel.analog.set_param("ramp_held_v", RAMP_HELD_V);
         channel.analog.set_param("ramp_start_v", RAMP_HELD_V - PEDESTAL_V);
         channel.analog.set_param("ramp_slope_v_per_count", SLOPE_V);
@@ -314,8 +370,8 @@ module logic_bench;
         az_end = channel.control.AZ_END;
         s1_end = channel.control.S1_END;
         gate_end = channel.control.GATE_END;
-        sin_end = channel.control.SIN_END;
-        line_end = channel.control.LINE_END;
+        sin_ends = '{channel.control.SIN_END, channel.control.SIN_END_1, channel.control.SIN_END_2, channel.control.SIN_END_3};
+        foreach (sin_ends[l]) line_ends[l] = sin_ends[l] + channel.control.LINE_END - channel.control.SIN_END;
         set_design_point();
 
         // reset by an edge, since an initial low would not reach the asynchronous reset
@@ -360,10 +416,34 @@ module logic_bench;
         // asynchronous reset inside a line, then a clean line
         line("reset in the gate", 0.4, 2, 1, 7, RESET_CLOCK_LOW, 900);
         line("after the reset in the gate", 0.4, 2, 1, 7);
-        line("reset in the conversion", 0.4, 0, 0, 16, RESET_CLOCK_HIGH, sin_end + 300);
+        line("reset in the conversion", 0.4, 0, 0, 16, RESET_CLOCK_HIGH, sin_ends[0] + 300);
         line("after the reset in the conversion", 0.4, 0, 0, 16);
-        line("reset at the capture", 0.08, 0, 0, 16, RESET_CLOCK_LOW, sin_end + 4 + code_at(ramp_position(0.08, 0, 0, 16)));
+        line("reset at the capture", 0.08, 0, 0, 16, RESET_CLOCK_LOW, sin_ends[0] + 4 + code_at(ramp_position(0.08, 0, 0, 16)));
         line("after the reset at the capture", 0.08, 0, 0, 16);
+
+        // every LPF code: its S2, its line length and the model's settling
+        for (int l = 1; l < 4; l++) begin
+            line($sformatf("lpf %0d, dark", l), 0.0, 0, 0, 16, NONE, 0, l);
+            line($sformatf("lpf %0d, 0.08 pC", l), 0.08, 0, 0, 16, NONE, 0, l);
+            line($sformatf("lpf %0d, 0.7 pC", l), 0.7, 0, 0, 16, NONE, 0, l);
+        end
+        line("lpf 3, 0.78 pC", 0.78, 0, 0, 16, NONE, 0, 3);
+        line("lpf 3, -30 fC", -0.03, 0, 0, 16, NONE, 0, 3);
+        line("lpf 2, gain 3, x8", 0.3, 3, 3, 16, NONE, 0, 2);
+        line("lpf 0 after lpf 2", 0.08, 0, 0, 16);
+        line("START in an lpf 3 line", 0.08, 1, 1, 10, START_INSIDE, 2000, 3);
+        line("reset in an lpf 3 conversion", 0.4, 0, 0, 16, RESET_CLOCK_LOW, sin_ends[3] + 300, 3);
+        line("after the reset in lpf 3", 0.4, 0, 0, 16, NONE, 0, 3);
+
+        // calibration lines: no gate, the canceller's charge alone, pixel charge left on the panel
+        foreach (trim_codes[i]) line($sformatf("cal, trim %0d", trim_codes[i]), 0.0, 0, 0, trim_codes[i], NONE, 0, 0, 1'b1);
+        line("cal, trim 16, pixel charge", 0.4, 0, 0, 16, NONE, 0, 0, 1'b1);
+        line("cal, trim 31, gain 1, x2", 0.0, 1, 1, 31, NONE, 0, 0, 1'b1);
+        for (int l = 1; l < 4; l++) line($sformatf("cal, trim 20, lpf %0d", l), 0.0, 0, 0, 20, NONE, 0, l, 1'b1);
+        line("signal after cal", 0.08, 0, 0, 16);
+        line("START in a cal line", 0.0, 0, 0, 12, START_INSIDE, 800, 0, 1'b1);
+        line("reset in a cal line", 0.0, 0, 0, 24, RESET_CLOCK_HIGH, 1200, 1, 1'b1);
+        line("cal after the reset", 0.0, 0, 0, 24, NONE, 0, 1, 1'b1);
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
@@ -371,9 +451,9 @@ module logic_bench;
     end
 
     initial begin
-        #50ms;
+        #100ms;
         failures++;
-        $display("FAIL the bench did not finish in 50 ms");
+        $display("FAIL the bench did not finish in 100 ms");
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $finish;
