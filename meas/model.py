@@ -3,8 +3,9 @@ agreement with a whole-chain transistor conversion, run by signoff as a command 
 
 Every block runs on transistors at this run's corner and sample: the front end (integrator,
 LPF and CDS with the panel line) line by line at each gain and CDS gain, dark lines at nine
-trim codes for the canceller, the LPF alone, the ramp, and one comparator slice. The model
-then converts the same lines as the whole-chain deck, which runs last.
+trim codes for the canceller, calibration lines at three codes for its capacitance, the LPF
+alone at each LPF code, the ramp, and one comparator slice. The model then converts the same
+lines as the whole-chain deck, which runs last.
 """
 
 import math
@@ -49,6 +50,11 @@ CANCELLER_GAIN = 3
 CANCELLER_CODES = tuple(range(CHAIN_TRIM - 4, CHAIN_TRIM + 5))
 CANCELLER_MEASURES = ("out_s1", "out_on", "out_low", "out_high")
 SWING = (0.65, 2.5)
+
+# calibration lines at the same CF, whose steps are the canceller's charge alone
+CALIBRATION_CODES = (0, 16, 31)
+LPF_CODES = (0, 1, 2, 3)
+FRONTEND = ROOT / "benches" / "frontend.spice"
 FRONTEND_MEASURES = tuple(f"{line}_{name}" for line in ("dark", "signal")
                           for name in ("out_s1", "out_t1", "out_t2", "out_end", "vlpf_s1", "vlpf_end", "vcds_held"))
 
@@ -142,6 +148,73 @@ meas tran out_high max v(out) from={reset_end:.6g} to={sin_end:.6g}
 """
 
 
+def calibration_body(gain, code, phases):
+    """One calibration line at one trim code: the pixel's gate low and CAN high through the read."""
+    settings = [f"cfen{bit}={level}" for bit, level in enumerate(CFEN[gain])]
+    settings += [f"trim{bit}={code >> bit & 1}" for bit in range(5)]
+    reset_end, gate_on, sin_end = phases["rst_end"], phases["s1_end"], phases["sin_end"]
+    return f"""
+.include $ROOT/benches/frontend.spice
+.param {' '.join(settings)}
+
+xrow gd far panel_pixel q=0
+xgd low dvdd gd panel_gate
+vlow low 0 0
+
+.control
+save out
+alterparam t_can_end = {sin_end:.6g}
+reset
+tran 10n {sin_end:.6g}
+meas tran out_s1 find v(out) at={gate_on - BEFORE:.6g}
+meas tran out_on find v(out) at={gate_on + SETTLED:.6g}
+meas tran out_low min v(out) from={reset_end:.6g} to={sin_end:.6g}
+meas tran out_high max v(out) from={reset_end:.6g} to={sin_end:.6g}
+{chr(10).join(f'echo "result {name} $&{name}"' for name in CANCELLER_MEASURES)}
+.endc
+"""
+
+
+def canceller_drive(path=FRONTEND):
+    """VPOS - VCAL of the front-end harness, from its parameter line."""
+    found = {}
+    for name in ("vpos", "vcal"):
+        values = re.findall(rf"(?im)^\.param\b.*?\s{name}=([-+\d.eE]+)(?=\s|$)", Path(path).read_text())
+        if len(values) != 1:
+            raise BenchError(f"{path}: {name} found {len(values)} times")
+        found[name] = float(values[0])
+    drive = found["vpos"] - found["vcal"]
+    if not drive > 0:
+        raise BenchError(f"{path}: VPOS - VCAL is {drive:g} V, not a falling drive")
+    return drive
+
+
+def canceller_capacitance(calibration, gain_v_per_pc, drive_v):
+    """Base and unit capacitance of the canceller in fF, from calibration lines at their codes."""
+    base_fc, unit_fc = canceller_line(calibration, gain_v_per_pc)
+    if not base_fc > 0:
+        raise BenchError(f"a calibration line at code 0 reads {base_fc:.4g} fC, not a charge of signal sign")
+    return base_fc / drive_v, unit_fc / drive_v
+
+
+def lpf_body(code):
+    """The lpf_tau deck at one LPF code."""
+    body = deck_body("lpf_tau")
+    setting = re.compile(r"(?m)^\.param lpf_code=\d+$")
+    if len(setting.findall(body)) != 1:
+        raise BenchError("the lpf_tau deck needs exactly one '.param lpf_code=' line")
+    return printed(setting.sub(f".param lpf_code={code}", body), ["tau_us"])
+
+
+def check_taus(taus):
+    """The four LPF time constants in us, each positive and longer than the code before."""
+    if len(taus) != len(LPF_CODES):
+        raise BenchError(f"{len(taus)} LPF time constants for {len(LPF_CODES)} codes")
+    if not all(tau > 0 for tau in taus) or any(b <= a for a, b in zip(taus, taus[1:])):
+        raise BenchError(f"the LPF time constants {taus} do not grow with the code")
+    return list(taus)
+
+
 def deck_body(bench):
     """A bench deck without its title line, for a run of its own."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -224,10 +297,11 @@ def canceller_line(canceller, gain_v_per_pc):
     return mean_residual - slope * mean_code, slope
 
 
-def parameters(frontend, lpf_tau_us, ramp, comparator, phases, canceller):
+def parameters(frontend, lpf_tau_us, ramp, comparator, phases, canceller, calibration, drive_v):
     """Model parameters from the block results.
 
-    frontend maps each FRONTEND_RUNS name to its run, and canceller each CANCELLER_CODES code.
+    frontend maps each FRONTEND_RUNS name to its run, canceller each CANCELLER_CODES code and
+    calibration each CALIBRATION_CODES code. lpf_tau_us holds the time constant of each LPF code.
     """
     gate_time = phases["gate_end"] - phases["s1_end"]
     charge = {name: charge_pc for name, _, _, _, charge_pc in FRONTEND_RUNS}
@@ -243,7 +317,10 @@ def parameters(frontend, lpf_tau_us, ramp, comparator, phases, canceller):
     # feedthrough charges in fC of signal sign
     params["ft_on_fc"], params["ft_step_fc"] = canceller_line(canceller, params[f"int_gain_v_per_pc_{CANCELLER_GAIN}"])
     params["ft_net_fc"] = 1000 / params["int_gain_v_per_pc_0"] * step(frontend["gain0"], "dark", "out_end")
-    params["lpf_tau_us"] = lpf_tau_us
+    for code, tau in zip(LPF_CODES, check_taus(lpf_tau_us)):
+        params[f"lpf_tau_us_{code}"] = tau
+    params["can_base_ff"], params["can_unit_ff"] = canceller_capacitance(
+        calibration, params[f"int_gain_v_per_pc_{CANCELLER_GAIN}"], drive_v)
 
     for cdsg, name in enumerate(("gain0", "cds1", "cds2", "cds3")):
         gain = cds_gain(frontend[name])
@@ -307,11 +384,15 @@ def measure(folder, header, netlist, vddl):
     canceller = {code: runner.run(f"model_canceller_{code:02d}", f"bulroic model canceller code {code}",
                                   canceller_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
                  for code in CANCELLER_CODES}
-    lpf = runner.run("model_lpf", "bulroic model lpf", printed(deck_body("lpf_tau"), ["tau_us"]), ["tau_us"])
+    calibration = {code: runner.run(f"model_calibration_{code:02d}", f"bulroic model calibration code {code}",
+                                    calibration_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
+                   for code in CALIBRATION_CODES}
+    taus = [runner.run(f"model_lpf_{code}", f"bulroic model lpf code {code}", lpf_body(code), ["tau_us"])["tau_us"]
+            for code in LPF_CODES]
     ramp = runner.run("model_ramp", "bulroic model ramp", printed(deck_body("ramp_slope"), RAMP_FIGURES), RAMP_FIGURES)
     comparator = runner.run("model_comparator", "bulroic model comparator",
                             printed(deck_body("comparator"), COMPARATOR_FIGURES), COMPARATOR_FIGURES)
-    params = parameters(frontend, lpf["tau_us"], ramp, comparator, phases, canceller)
+    params = parameters(frontend, taus, ramp, comparator, phases, canceller, calibration, canceller_drive())
     channel_model.write_params(Path(folder) / "model_params.txt", params)
 
     model = channel_model.run_lines(params, model_lines(), str(Path(folder) / "model"))

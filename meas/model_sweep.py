@@ -1,9 +1,10 @@
-"""Transfer curve of the real-number model at every gain, and its INL.
+"""Transfer curve of the real-number model at every gain and at every LPF code, and its INL.
 
     python3 -m meas.model_sweep PARAMS [FOLDER]
 
 PARAMS is a model parameter file. FOLDER (build/model unless given) receives sweep.csv and
-sweep_inl.txt. The INL is the largest deviation of code against charge from the best-fit line
+sweep_inl.txt for the gains at LPF code 00, and sweep_lpf.csv and sweep_lpf_inl.txt for the LPF
+codes at GAIN 0. The INL is the largest deviation of code against charge from the best-fit line
 over 10 to 90 % of each gain's coded range, in % of the 1023-code full scale. Lines that read
 OVR or UNR lie outside the coded range and are left out of the fit.
 """
@@ -20,15 +21,17 @@ from meas.inl import InlError, best_line
 
 CHARGES_PC = tuple(round(0.02 * step, 6) for step in range(41))
 GAINS = (0, 1, 2, 3)
+LPF_CODES = (0, 1, 2, 3)
 CDSG = 0
 TRIM = 16
 FULL_SCALE_CODES = 1023
 WINDOW = (0.1, 0.9)
 COLUMNS = ("gain", "charge_pc", "code", "ovr", "unr")
+LPF_COLUMNS = ("lpf", "charge_pc", "code", "ovr", "unr")
 
 
-def sweep_lines(gain, charges=CHARGES_PC):
-    return [{"charge_pc": charge, "gain": gain, "cdsg": CDSG, "trim": TRIM} for charge in charges]
+def sweep_lines(gain, charges=CHARGES_PC, lpf=0):
+    return [{"charge_pc": charge, "gain": gain, "cdsg": CDSG, "trim": TRIM, "lpf": lpf} for charge in charges]
 
 
 def gain_inl(charges, codes, ovr, unr):
@@ -57,27 +60,27 @@ def gain_inl(charges, codes, ovr, unr):
     }
 
 
-def inl_figures(rows, gains=GAINS):
-    """INL of each gain from rows of sweep.csv, as dicts with the COLUMNS keys."""
+def inl_figures(rows, gains=GAINS, key="gain"):
+    """INL of each gain (or of each value of key) from rows of sweep.csv, as dicts with the COLUMNS keys."""
     figures = {}
     for gain in gains:
-        mine = [row for row in rows if row["gain"] == gain]
+        mine = [row for row in rows if row[key] == gain]
         if not mine:
-            raise InlError(f"the sweep holds no line at gain {gain}")
+            raise InlError(f"the sweep holds no line at {key} {gain}")
         figures[gain] = gain_inl(*([row[key] for row in mine] for key in ("charge_pc", "code", "ovr", "unr")))
     return figures
 
 
-def write_csv(path, rows):
+def write_csv(path, rows, columns=COLUMNS):
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
         for row in rows:
-            writer.writerow({key: row[key] for key in COLUMNS})
+            writer.writerow({key: row[key] for key in columns})
 
 
-def write_inl(path, figures):
-    rows = ["gain inl_pct_fs fit_points code_low code_high codes_per_pc"]
+def write_inl(path, figures, key="gain"):
+    rows = [f"{key} inl_pct_fs fit_points code_low code_high codes_per_pc"]
     for gain, figure in figures.items():
         rows.append(f"{gain} {figure['inl_pct']:.4f} {figure['points']} {figure['code_low']:.1f} "
                     f"{figure['code_high']:.1f} {figure['codes_per_pc']:.2f}")
@@ -89,19 +92,26 @@ def sweep(params_path, folder):
     folder.mkdir(parents=True, exist_ok=True)
     params = channel_model.read_params(params_path)
 
-    # one simulation a gain, side by side
-    def run(gain):
-        lines = sweep_lines(gain)
-        results = channel_model.run_lines(params, lines, folder / "sweep" / f"gain{gain}")
-        return [{"gain": gain, "charge_pc": line["charge_pc"], "code": result["code"],
+    # one simulation a gain or LPF code, side by side; the gain-0 curve is the one of LPF code 00
+    def run(setting):
+        gain, lpf = setting
+        lines = sweep_lines(gain, lpf=lpf)
+        results = channel_model.run_lines(params, lines, folder / "sweep" / f"gain{gain}_lpf{lpf}")
+        return [{"gain": gain, "lpf": lpf, "charge_pc": line["charge_pc"], "code": result["code"],
                  "ovr": result["ovr"], "unr": result["unr"]} for line, result in zip(lines, results)]
 
+    settings = [(gain, 0) for gain in GAINS] + [(0, lpf) for lpf in LPF_CODES if lpf]
     with ThreadPoolExecutor(max_workers=len(GAINS)) as pool:
-        rows = [row for rows in pool.map(run, GAINS) for row in rows]
-    write_csv(folder / "sweep.csv", rows)
-    figures = inl_figures(rows)
+        rows = [row for rows in pool.map(run, settings) for row in rows]
+    gain_rows = [row for row in rows if row["lpf"] == 0]
+    lpf_rows = [row for row in rows if row["gain"] == 0]
+    write_csv(folder / "sweep.csv", gain_rows)
+    write_csv(folder / "sweep_lpf.csv", lpf_rows, LPF_COLUMNS)
+    figures = inl_figures(gain_rows)
+    lpf_figures = inl_figures(lpf_rows, LPF_CODES, key="lpf")
     write_inl(folder / "sweep_inl.txt", figures)
-    return figures
+    write_inl(folder / "sweep_lpf_inl.txt", lpf_figures, key="lpf")
+    return figures, lpf_figures
 
 
 def main(argv):
@@ -110,12 +120,14 @@ def main(argv):
         return 2
     folder = argv[1] if len(argv) == 2 else "build/model"
     try:
-        figures = sweep(argv[0], folder)
+        figures, lpf_figures = sweep(argv[0], folder)
     except (InlError, ValueError, RuntimeError, OSError) as error:
         print(f"meas.model_sweep: {error}", file=sys.stderr)
         return 1
     for gain, figure in figures.items():
         print(f"inl_gain{gain}_pct = {figure['inl_pct']:.4f}")
+    for lpf, figure in lpf_figures.items():
+        print(f"inl_lpf{lpf}_pct = {figure['inl_pct']:.4f} at {figure['codes_per_pc']:.2f} codes/pC")
     print(f"inl_max_pct = {max(figure['inl_pct'] for figure in figures.values()):.4f}")
     return 0
 

@@ -158,8 +158,17 @@ def test_canceller_deck_sets_the_code_and_cf():
     assert "out_low min v(out) from=6e-06 to=3.3e-05" in text
 
 
+TAUS = (0.8, 1.3, 2.8, 3.3)
+
+
+def calibration_set(base_ff=83.0, unit_ff=16.1, drive_v=1.2, gain=0.25):
+    """Calibration lines whose OUT steps by gain C(TRIM) (VPOS - VCAL)."""
+    return canceller_set(on_fc=base_ff * drive_v, step_fc=unit_ff * drive_v, gain=gain, codes=model.CALIBRATION_CODES)
+
+
 def test_parameters_from_blocks():
-    params = model.parameters(frontend_set(), 0.8, RAMP, COMPARATOR, phases(), canceller_set(gain=0.25))
+    params = model.parameters(frontend_set(), TAUS, RAMP, COMPARATOR, phases(), canceller_set(gain=0.25),
+                              calibration_set(), 1.2)
     assert [params[f"int_gain_v_per_pc_{g}"] for g in range(4)] == pytest.approx([2.0, 1.0, 0.5, 0.25], rel=1e-6)
     assert params["tft_tau_us"] == pytest.approx(2.8, rel=1e-6)
     assert params["ft_on_fc"] == pytest.approx(-300.0, rel=1e-6)
@@ -171,6 +180,59 @@ def test_parameters_from_blocks():
     assert params["ramp_held_v"] == 0.65 and params["ramp_start_v"] == 0.6
     assert params["cmp_offset_v"] == pytest.approx(1.7e-3)
     assert params["cmp_gain"] == 1.001 and params["cmp_delay_ns"] == 1.3
+    assert [params[f"lpf_tau_us_{code}"] for code in range(4)] == list(TAUS)
+    assert params["can_base_ff"] == pytest.approx(83.0, rel=1e-9)
+    assert params["can_unit_ff"] == pytest.approx(16.1, rel=1e-9)
+    assert sorted(params) == sorted(model.channel_model.PARAM_NAMES)
+
+
+def test_canceller_capacitance_known_answer():
+    assert model.canceller_capacitance(calibration_set(), 0.25, 1.2) == pytest.approx((83.0, 16.1), rel=1e-9)
+    # the same steps read through twice the gain, or against twice the drive, are half the capacitance
+    assert model.canceller_capacitance(calibration_set(), 0.5, 1.2) == pytest.approx((41.5, 8.05), rel=1e-9)
+    assert model.canceller_capacitance(calibration_set(), 0.25, 2.4) == pytest.approx((41.5, 8.05), rel=1e-9)
+
+
+def test_canceller_capacitance_refuses_a_wrong_sign():
+    with pytest.raises(model.BenchError):
+        model.canceller_capacitance(calibration_set(base_ff=-83.0), 0.25, 1.2)
+    with pytest.raises(model.BenchError):
+        model.canceller_capacitance(calibration_set(unit_ff=-16.1), 0.25, 1.2)
+
+
+def test_calibration_deck_keeps_the_gate_low_and_can_high():
+    text = model.calibration_body(3, 16, phases() | {"rst_end": 6e-6})
+    assert ".param cfen0=1 cfen1=1 cfen2=1 trim0=0 trim1=0 trim2=0 trim3=0 trim4=1" in text
+    assert "xgd low dvdd gd panel_gate" in text and "vlow low 0 0" in text
+    assert "alterparam t_can_end = 3.3e-05" in text
+    assert "out_on find v(out) at=1.8e-05" in text
+
+
+def test_canceller_drive_from_the_harness(tmp_path):
+    assert model.canceller_drive() == pytest.approx(1.2)
+    harness = tmp_path / "frontend.spice"
+    harness.write_text(".param vref_int=0.70 vpos=1.70 vcal=0.50\n")
+    assert model.canceller_drive(harness) == pytest.approx(1.2)
+    for text in (".param vref_int=0.70 vpos=1.70\n", ".param vpos=1.7 vcal=0.5\n.param vcal=0.4\n",
+                 ".param vpos=0.5 vcal=1.7\n", ".param vpos=1.7x vcal=0.5\n"):
+        harness.write_text(text)
+        with pytest.raises((model.BenchError, ValueError)):
+            model.canceller_drive(harness)
+
+
+def test_lpf_deck_at_each_code():
+    for code in range(4):
+        text = model.lpf_body(code)
+        assert f".param lpf_code={code}\n" in text and text.count(".param lpf_code=") == 1
+        assert 'echo "result tau_us $&tau_us"' in text
+
+
+@pytest.mark.parametrize("taus", [(0.8, 1.3, 2.8), (0.8, 2.8, 1.3, 3.3), (0.0, 1.3, 2.8, 3.3), (3.3, 2.8, 1.3, 0.8)])
+def test_lpf_taus_must_grow_with_the_code(taus):
+    with pytest.raises(model.BenchError):
+        model.check_taus(taus)
+    with pytest.raises(model.BenchError):
+        model.parameters(frontend_set(), taus, RAMP, COMPARATOR, phases(), canceller_set(), calibration_set(), 1.2)
 
 
 RAMP = {"counts_per_volt": 640.0, "ramp_start_v": 0.6, "ramp_held_v": 0.65}
@@ -185,7 +247,7 @@ COMPARATOR = {"trip5_mv": 1.7, "slope": 1.001, "delay_ns": 1.3, "window_errors":
 ])
 def test_parameters_refuse_a_bad_ramp_or_comparator(ramp, comparator):
     with pytest.raises(model.BenchError):
-        model.parameters(frontend_set(), 0.8, ramp, comparator, phases(), canceller_set())
+        model.parameters(frontend_set(), TAUS, ramp, comparator, phases(), canceller_set(), calibration_set(), 1.2)
 
 
 

@@ -91,6 +91,16 @@ def test_files(tmp_path):
     assert len((tmp_path / "sweep_inl.txt").read_text().splitlines()) == 3
 
 
+def test_lpf_codes_keep_their_own_inl():
+    rows = [dict(row, lpf=1) for row in curve(0, 1280, bump=(15, 3.0))] + [dict(row, lpf=3) for row in curve(0, 1280)]
+    figures = model_sweep.inl_figures(rows, (1, 3), key="lpf")
+    assert figures[1]["inl_pct"] > 0.1 and figures[3]["inl_pct"] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(InlError):
+        model_sweep.inl_figures(rows, (1, 2), key="lpf")
+    lines = model_sweep.sweep_lines(0, lpf=3)
+    assert {(line["gain"], line["lpf"]) for line in lines} == {(0, 3)}
+
+
 def test_main_fails_on_a_bad_parameter_file(tmp_path, capsys):
     (tmp_path / "params.txt").write_text("tft_tau_us 2.8\n")
     assert model_sweep.main([str(tmp_path / "params.txt"), str(tmp_path)]) == 1
