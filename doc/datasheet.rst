@@ -228,7 +228,7 @@ Pins
    * - START
      - logic in
      - Line request, sampled while the sequencer is idle
-   * - GAIN[1:0], CDSG[1:0], TRIM[4:0]
+   * - GAIN[1:0], CDSG[1:0], TRIM[4:0], LPF[1:0], CAL
      - logic in
      - Static configuration, sampled at each line's start
    * - GATE
@@ -250,9 +250,9 @@ is in the DVDD domain.
 Configuration
 -------------
 
-GAIN, CDSG and TRIM are taken when START is accepted and hold for the whole line. The control
-decodes GAIN into CFEN[2:0] and CDSG into CDSEN[2:0], and passes TRIM to the canceller as
-TRIMO[4:0]. CFEN0, CFEN1 and CFEN2 switch in the 0.5, 1 and 2 pF feedback banks. CDSEN0, CDSEN1 and
+GAIN, CDSG, TRIM, LPF and CAL are taken when START is accepted and hold for the whole line. The
+control decodes GAIN into CFEN[2:0] and CDSG into CDSEN[2:0], passes TRIM to the canceller as
+TRIMO[4:0] and LPF to the lpf cell as LPFO[1:0], and sets the line's timing from LPF and CAL. CFEN0, CFEN1 and CFEN2 switch in the 0.5, 1 and 2 pF feedback banks. CDSEN0, CDSEN1 and
 CDSEN2 switch in the 0.25, 0.5 and 1 pF banks of C2.
 
 .. list-table:: GAIN decode
@@ -364,6 +364,51 @@ testbenches take their phase times from the same parameters.
      - 1650 to 2700
      - RRST releases the ramp and CLR falls at count 1650. STROBE runs once per count until the
        code is captured or 1024 strobes have passed, and CLR rises again at the capture.
+
+The table is the line at LPF[1:0] = 00. The settle phase scales with the LPF setting, so that the
+LPF settles as far as it does at 0.8 us, and the conversion keeps its 1050 counts after SIN_END. A
+longer setting therefore makes a longer line, and the sequencer's count has 13 bits.
+
+.. list-table:: Line length per LPF code
+   :header-rows: 1
+
+   * - LPF[1:0]
+     - Time constant (us)
+     - Settle phase (counts)
+     - SIN_END (count)
+     - Line (counts)
+   * - 00
+     - 0.8
+     - 350
+     - 1650
+     - 2700
+   * - 01
+     - 1.3
+     - 570
+     - 1870
+     - 2920
+   * - 10
+     - 2.8
+     - 1225
+     - 2525
+     - 3575
+   * - 11
+     - 3.3
+     - 1445
+     - 2745
+     - 3795
+
+A calibration line (CAL high) keeps GATE low for the whole line, so no pixel is read. CAN rises at
+count 500 as for a gate and stays high until RST closes at the line's end, so the canceller's charge
+C(TRIM) (VPOS - VCAL), 0.10 to 0.70 pC, enters the input with the signal's sign and is converted like
+a signal. The drive returns inside the next reset and never moves the held CDS output. The panel's
+line stays on IN, so the integrator works at the feedback factor of a signal line.
+
+The whole-chain conversion deck of commit 258ccf7 was run at tt in ngspice, outside CI, with
+lpf1 = lpf0 = 1. It read 42 for the dark line and 147 for 0.08 pC, a net code of 105 as at
+LPF[1:0] = 00. With cal = 1 and TRIM 0 the same deck read 169 for one calibration line, 130 codes
+over the dark line at LPF[1:0] = 00, where the model with the parameters of its tt bench of commit
+e2c138f gives 128.
 
 AZ and CLR are high while the sequencer is idle. CLR is high whenever no strobe can come, so the
 comparator's hold latch is cleared before every conversion and after its capture. The reset phase
@@ -528,7 +573,8 @@ It carries the records that are too long for transistor simulation in CI: the co
 and 75 % of full scale, their gain ratio and the dark offset. Every parameter of the model comes
 from transistor simulations of the blocks at the corner of the run, namely the front end
 (integrator, LPF and CDS with the panel line) at each GAIN and CDSG, dark lines at nine trim codes
-for the canceller, the LPF alone, the ramp slope bench and the comparator bench.
+for the canceller, calibration lines at three trim codes, the LPF alone at each LPF code, the ramp
+slope bench and the comparator bench.
 
 The integrator output is::
 
@@ -537,7 +583,13 @@ The integrator output is::
 and is held at VREF_INT during reset. While GATE is high the pixel charge rises as
 q_pixel(t) = Q (1 - exp(-t / tau_tft)), with t from the gate-on edge, and it is held once GATE
 falls. The feedthrough charge q_ft steps by ft_on + TRIM ft_step at the gate-on edge and returns to
-ft_net at the gate-off edge. VLPF follows OUT with the time constant tau_lpf. The CDS output is::
+ft_net at the gate-off edge. Of that step, the canceller's share::
+
+    q_can = (C_base + TRIM C_unit) (VPOS - VCAL)
+
+moves with CAN and the rest with GATE. A calibration line, whose GATE stays low, thus sees q_can
+alone, from the rise of CAN to the line's end. VLPF is VREF_INT during reset and otherwise follows
+OUT with the time constant tau_lpf[LPF] of the line's LPF code. The CDS output is::
 
     VCDS = V_reset[CDSG] - G[CDSG] (VLPF - VLPF at the fall of S1)
 
@@ -573,9 +625,14 @@ and COMP shows the hold latch after the comparator delay until CLR clears it.
    * - ft_net_fc
      - ft_net
      - front end, dark line, OUT at the end of the line
-   * - lpf_tau_us
-     - tau_lpf
-     - LPF with the CDS input as load
+   * - lpf_tau_us_0 to _3
+     - tau_lpf[LPF]
+     - LPF with the CDS input as load, at each LPF code
+   * - can_base_ff, can_unit_ff
+     - C_base, C_unit
+     - front end at CF = 4 pF, calibration lines at TRIM 0, 16 and 31, a line fit of the OUT step
+       8 us after the rise of CAN against the code, referred through A[3] and divided by
+       VPOS - VCAL of the front-end testbench
    * - cds_gain_0 to _3, cds_reset_v_0 to _3
      - G[CDSG], V_reset[CDSG]
      - front end at each CDSG
@@ -628,6 +685,12 @@ parameters of the present design come from the next CI run of the model bench.
    * - tau_lpf
      - 0.807 us
      - model bench, commit 83d4a80
+   * - tau_lpf[0] to tau_lpf[3]
+     - 0.812, 1.300, 2.801, 3.281 us
+     - model bench, commit e2c138f
+   * - C_base, C_unit
+     - 82.47 fF, 16.65 fF
+     - model bench, commit e2c138f
    * - G[0] to G[3]
      - 1.0001, 2.0000, 3.9995, 7.9971
      - model bench, commit 83d4a80
@@ -706,10 +769,10 @@ load conditions. Every gate but STROBE's is also open while RST_N is low.
      - 4
      - every cycle
    * - count, upper bits
-     - 8
+     - 9
      - gated, on a carry out of the low nibble or at the line's end
    * - running and phase outputs
-     - 7
+     - 8
      - gated, when any of them changes
    * - COMP synchroniser
      - 2
@@ -720,19 +783,20 @@ load conditions. Every gate but STROBE's is also open while RST_N is low.
    * - DOUT
      - 10
      - gated, at the capture
-   * - GAIN, CDSG, TRIM
-     - 9
+   * - GAIN, CDSG, TRIM, LPF, CAL
+     - 12
      - gated, at START
 
 In the whole-chain testbenches the RTL runs in ngspice's d_cosim under Icarus Verilog, with the
 kit's cell models for the clock gates, and only STROBE crosses from the 50 MHz domain into the
 analog, during the conversion phase. AZ and CLR reach the analog through a kit buffer and ls_up
 like the other phases. The cosim wrapper has two output vectors, the eight switch phases and the
-other 25 outputs, because d_cosim's Icarus bridge stalls on an output vector wider than 32 bits.
+other 27 outputs, because d_cosim's Icarus bridge stalls on an output vector wider than 32 bits.
 The bridges start every phase at its reset level at the operating point, before d_cosim's first
 step. The control has a self-checking testbench around the real-number model (sequencing of every
-phase including AZ and CLR, both range ends, every GAIN, CDSG and TRIM decode, a START during a
-line and a reset in the middle of one) and a reset test in Icarus that fails on any unknown
+phase including AZ and CLR, both range ends, every GAIN, CDSG and TRIM decode, every LPF code with
+its phase ends and line length, calibration lines, a START during a line and a reset in the middle
+of one) and a reset test in Icarus that fails on any unknown
 output.
 
 flow/logic_flow.py takes the control through the kit's stock OpenROAD flow on sg13g2_stdcell with
@@ -742,7 +806,9 @@ hold slack. It then simulates one line of the routed netlist in Icarus and reads
 OpenSTA's report_power at typical, 1.2 V. This power is the logic's share in the channel's power
 row. In the CI run of commit b04a9c1, before AZ and CLR were added, the routed control had 42
 flip-flops and 7 clock gates and drew 0.071 mW at typical over one line, against its budget of
-0.1 mW. The figures of the present control come from the next CI run.
+0.1 mW. With LPF and CAL added, the logic_flow bench (``signoff sim signoff/bulroic.toml logic_flow
+--corner tt``, outside CI) read 0.0796 mW, 1.71 ns of setup slack and 0.117 ns of hold slack, with
+no routing violations.
 
 Electrical characteristics
 --------------------------

@@ -69,12 +69,16 @@ made since that commit.
 | AVDD, DVDD, VSS | supply | 3.3 V analog, 1.2 V logic, common ground |
 | CLK, RST_N, START | logic in | 50 MHz count clock, asynchronous reset, line request |
 | GAIN[1:0], CDSG[1:0], TRIM[4:0] | logic in | CF of 0.5, 1, 2 or 4 pF, CDS gain of x1, x2, x4 or x8, canceller trim |
+| LPF[1:0], CAL | logic in | LPF time constant of 0.8, 1.3, 2.8 or 3.3 us, calibration line |
 | GATE | logic out | TFT gate request to the panel's gate driver |
 | DOUT[9:0], VALID, OVR, UNR | logic out | Gray code, code valid, over range, under range |
 
 The line takes 2700 counts of the 50 MHz clock from START: reset to count 300, the comparator is
 auto-zeroed to count 480, the CDS samples the reset level at 500, the gate is on from 500 to 1300,
-the CDS input opens at 1650 and the ramp runs from 1650. The comparator's hold latch is cleared
+the CDS input opens at 1650 and the ramp runs from 1650. That is the line at LPF[1:0] = 00. The
+CDS input opens at 1870, 2525 and 2745 at the longer settings, and the ramp's 1050 counts follow, so
+those lines take 2920, 3575 and 3795 counts. A calibration line keeps GATE low and CAN high from
+count 500 to the line's end. The comparator's hold latch is cleared
 (CLR) whenever no strobe can come, before the ramp's release and from the capture on. The count table is the set of parameters of rtl/bulroic_ctrl.sv, and the benches
 take their phase times from it.
 
