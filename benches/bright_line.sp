@@ -11,15 +11,15 @@ xgate1 r1 dvdd g1 panel_gate
 xgate2 r2 dvdd g2 panel_gate
 xgate3 r3 dvdd g3 panel_gate
 xgate4 r4 dvdd g4 panel_gate
-br1 r1 0 v = time < t_line_end ? v(gate) : 0
-br2 r2 0 v = time >= t_line_end && time < 2 * t_line_end ? v(gate) : 0
-br3 r3 0 v = time >= 2 * t_line_end && time < 3 * t_line_end ? v(gate) : 0
-br4 r4 0 v = time >= 3 * t_line_end ? v(gate) : 0
+br1 r1 0 v = time < t_line_lpf ? v(gate) : 0
+br2 r2 0 v = time >= t_line_lpf && time < 2 * t_line_lpf ? v(gate) : 0
+br3 r3 0 v = time >= 2 * t_line_lpf && time < 3 * t_line_lpf ? v(gate) : 0
+br4 r4 0 v = time >= 3 * t_line_lpf ? v(gate) : 0
 
-.csparam t_line={t_line_end}
+.csparam t_line={t_line_lpf}
 .csparam t_s1={t_s1_end}
-.csparam t_sin={t_sin_end}
-.csparam t_stop={4 * t_line_end}
+.csparam t_sin={t_sin_lpf}
+.csparam t_stop={4 * t_line_lpf}
 
 .control
 save out vlpf vcds

@@ -8,6 +8,10 @@
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .param lpf1=0 lpf0=0
 
+* phase ends of the line's lpf setting, since S2 grows with it
+.param t_sin_lpf={lpf1 > 0.5 ? (lpf0 > 0.5 ? t_sin_end_3 : t_sin_end_2) : (lpf0 > 0.5 ? t_sin_end_1 : t_sin_end)}
+.param t_line_lpf={lpf1 > 0.5 ? (lpf0 > 0.5 ? t_line_end_3 : t_line_end_2) : (lpf0 > 0.5 ? t_line_end_1 : t_line_end)}
+
 * the canceller drive returns with the gate, and a calibration line holds it down until sin has opened
 .param t_can_end={t_gate_end}
 
@@ -27,15 +31,15 @@ ibint avdd ibint 10u
 ibcds avddcds ibcds 10u
 
 * phase drives at AVDD level, as from the level shifters, repeated every line
-vrst rst_s 0 pulse({vdd} 0 {t_rst_end} {tedge} {tedge} {t_line_end - t_rst_end - tedge} {t_line_end})
-vrstb rstb_s 0 pulse(0 {vdd} {t_rst_end} {tedge} {tedge} {t_line_end - t_rst_end - tedge} {t_line_end})
-vs1 s1_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_line_end - t_s1_end - tedge} {t_line_end})
-vs1b s1b_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_line_end - t_s1_end - tedge} {t_line_end})
-vcan can_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_can_end - t_s1_end - tedge} {t_line_end})
-vcanb canb_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_can_end - t_s1_end - tedge} {t_line_end})
-vsin sin_s 0 pulse({vdd} 0 {t_sin_end} {tedge} {tedge} {t_line_end - t_sin_end - tedge} {t_line_end})
-vsinb sinb_s 0 pulse(0 {vdd} {t_sin_end} {tedge} {tedge} {t_line_end - t_sin_end - tedge} {t_line_end})
-vgate gate 0 pulse(0 {vddl} {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_end})
+vrst rst_s 0 pulse({vdd} 0 {t_rst_end} {tedge} {tedge} {t_line_lpf - t_rst_end - tedge} {t_line_lpf})
+vrstb rstb_s 0 pulse(0 {vdd} {t_rst_end} {tedge} {tedge} {t_line_lpf - t_rst_end - tedge} {t_line_lpf})
+vs1 s1_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_line_lpf - t_s1_end - tedge} {t_line_lpf})
+vs1b s1b_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_line_lpf - t_s1_end - tedge} {t_line_lpf})
+vcan can_s 0 pulse(0 {vdd} {t_s1_end} {tedge} {tedge} {t_can_end - t_s1_end - tedge} {t_line_lpf})
+vcanb canb_s 0 pulse({vdd} 0 {t_s1_end} {tedge} {tedge} {t_can_end - t_s1_end - tedge} {t_line_lpf})
+vsin sin_s 0 pulse({vdd} 0 {t_sin_lpf} {tedge} {tedge} {t_line_lpf - t_sin_lpf - tedge} {t_line_lpf})
+vsinb sinb_s 0 pulse(0 {vdd} {t_sin_lpf} {tedge} {tedge} {t_line_lpf - t_sin_lpf - tedge} {t_line_lpf})
+vgate gate 0 pulse(0 {vddl} {t_s1_end} {tedge} {tedge} {t_gate_end - t_s1_end - tedge} {t_line_lpf})
 rrst rst_s rst 100
 rrstb rstb_s rstb 100
 rs1 s1_s s1 100

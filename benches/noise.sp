@@ -5,11 +5,11 @@ bulroic front-end noise, integrator to CDS output, .noise weighted by the CDS re
 
 .param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50
 
-* LPF[1:0] code, and S2 grown by 220 counts for LPF0 and 875 for LPF1 (350, 570, 1225 and 1445)
+* LPF[1:0] code, with S2 of that setting from the sequencer's count table
 .param lpf_code=0
 .param lpf1={floor(lpf_code / 2)}
 .param lpf0={lpf_code - 2 * lpf1}
-.param t_s2={t_sin_end - t_gate_end + (220 * lpf0 + 875 * lpf1) * t_clk}
+.param t_s2={(lpf_code > 2.5 ? t_sin_end_3 : lpf_code > 1.5 ? t_sin_end_2 : lpf_code > 0.5 ? t_sin_end_1 : t_sin_end) - t_gate_end}
 .csparam cds_period={t_gate_end + t_s2 - t_s1_end}
 .csparam vdd_value={vdd}
 
