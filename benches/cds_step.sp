@@ -11,12 +11,12 @@ vin_s vin_s 0 pwl(0 0.7 {t_step} 0.7 {t_step + 10n} {0.7 + step})
 rin vin_s vin 100
 vrefint refint 0 0.7
 
-* lpf preset open, setting 00
+* lpf preset open, setting 00, trim 100
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vsel sel 0 0
 vselb selb 0 {vdd}
-xlpf avdd 0 vin lpf_out refint rst rstb sel selb sel selb lpf
+xlpf avdd 0 vin lpf_out refint rst rstb sel selb sel selb sel selb sel selb selb sel lpf
 
 vs1 s1_s 0 pwl(0 {vdd} {t_s1} {vdd} {t_s1 + t_edge} 0)
 vs1b s1b_s 0 pwl(0 0 {t_s1} 0 {t_s1 + t_edge} {vdd})

@@ -18,6 +18,7 @@
 .param q0=0 q1=0 q2=0 q3=0
 .param gain1=0 gain0=0 cdsg1=0 cdsg0=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.param lpft2=1 lpft1=0 lpft0=0
 
 * supplies and references, each through its own source resistance
 vavdd avdd 0 {vdd}
@@ -51,7 +52,7 @@ breq3 req3 0 v = time >= t_first + 3 * t_period ? v(gate) : 0
 
 xchan avdd dvdd 0 ibias in refint refcds ramp0 vpos vcal
 + rst s1 sin can rrst az clr strobe cfen0 cfen1 cfen2 cdsen0 cdsen1 cdsen2 lpf1 lpf0
-+ trim0 trim1 trim2 trim3 trim4 comp channel
++ lpft2 lpft1 lpft0 trim0 trim1 trim2 trim3 trim4 comp channel
 
 * control logic
 vrstn rstn_a 0 pwl(0 0 0.2u 0 0.201u {vddl})
@@ -69,6 +70,11 @@ vtrim0 trim0_a 0 {trim0 * vddl}
 * lpf setting 00 until the control drives it
 vlpf1 lpf1 0 0
 vlpf0 lpf0 0 0
+
+* lpf trim, a static pin set at test
+vlpft2 lpft2 0 {lpft2 * vddl}
+vlpft1 lpft1 0 {lpft1 * vddl}
+vlpft0 lpft0 0 {lpft0 * vddl}
 
 ain [rstn_a start_a comp gain1_a gain0_a cdsg1_a cdsg0_a trim4_a trim3_a trim2_a trim1_a trim0_a]
 + [rstn_d start_d comp_d gain1_d gain0_d cdsg1_d cdsg0_d trim4_d trim3_d trim2_d trim1_d trim0_d] tologic

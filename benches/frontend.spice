@@ -6,7 +6,7 @@
 .param vref_int=0.70 vref_cds=2.20 vpos=1.70 vcal=0.50 tedge=2n
 .param cfen0=0 cfen1=0 cfen2=0 cdsen0=1 cdsen1=1 cdsen2=1
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
-.param lpf1=0 lpf0=0
+.param lpf1=0 lpf0=0 lpft2=1 lpft1=0 lpft0=0
 
 * the canceller drive returns with the gate, and a calibration line holds it down until sin has opened
 .param t_can_end={t_gate_end}
@@ -61,10 +61,16 @@ vlpf0 lpf0 0 {lpf0 * vdd}
 vlpf0b lpf0b 0 {(1 - lpf0) * vdd}
 vlpf1 lpf1 0 {lpf1 * vdd}
 vlpf1b lpf1b 0 {(1 - lpf1) * vdd}
+vlpft0 lpft0 0 {lpft0 * vdd}
+vlpft0b lpft0b 0 {(1 - lpft0) * vdd}
+vlpft1 lpft1 0 {lpft1 * vdd}
+vlpft1b lpft1b 0 {(1 - lpft1) * vdd}
+vlpft2 lpft2 0 {lpft2 * vdd}
+vlpft2b lpft2b 0 {(1 - lpft2) * vdd}
 
 xline in far panel_line
 xint avdd 0 in out out refint ibint rst rstb cf0 cf1 cf2 can canb t0 t1 t2 t3 t4 vpos vcal integrator
-xlpf avdd 0 out vlpf refint rst rstb lpf0 lpf0b lpf1 lpf1b lpf
+xlpf avdd 0 out vlpf refint rst rstb lpf0 lpf0b lpf1 lpf1b lpft0 lpft0b lpft1 lpft1b lpft2 lpft2b lpf
 xcds avddcds 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb cd0 cd1 cd2 cds
 
 * comparator input and routing, estimated

@@ -10,12 +10,12 @@ vin_s vin_s 0 0.7
 rin vin_s vin 100
 vrefint refint 0 0.7
 
-* lpf preset open, setting 00
+* lpf preset open, setting 00, trim 100
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vsel sel 0 0
 vselb selb 0 {vdd}
-xlpf avdd 0 vin lpf_out refint rst rstb sel selb sel selb lpf
+xlpf avdd 0 vin lpf_out refint rst rstb sel selb sel selb sel selb sel selb selb sel lpf
 
 vs1 s1 0 {vdd}
 vs1b s1b 0 0

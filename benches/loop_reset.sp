@@ -34,7 +34,7 @@ rtrim4 high trim4 1k
 xint avdd 0 in out fb vref ib rst rstb cfen0 cfen1 cfen2 can canb trim0 trim1 trim2 trim3 trim4 vpos vcal integrator
 * The lpf preset is left open here. Closed, as in the channel's reset, it loads OUT with
 * 267 kOhm to vref, and the swing sweep of this bench would read that load as the OTA's gain.
-xlpf avdd 0 out lpfout vref low high low high low high lpf
+xlpf avdd 0 out lpfout vref low high low high low high low high low high high low lpf
 xcds lpfout 0 cap_cmim w=36.5u l=36.5u
 
 xline in far panel_line

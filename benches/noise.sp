@@ -25,7 +25,7 @@ rvcal vcal_s vcal 100
 ibint avdd ibint 10u
 ibcds avdd ibcds 10u
 
-* integrating phase at cf 0.5 pF, x1 and trim 16
+* integrating phase at cf 0.5 pF, x1, trim 16 and lpf trim 100
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vs1 s1 0 0
@@ -51,7 +51,7 @@ iac 0 in dc 0 ac 1
 
 xline in far panel_line
 xint avdd 0 in out out refint ibint rst rstb cfen cfen cfen can canb low low low low high vpos vcal integrator
-xlpf avdd 0 out vlpf refint rst rstb lpf0 lpf0b lpf1 lpf1b lpf
+xlpf avdd 0 out vlpf refint rst rstb lpf0 lpf0b lpf1 lpf1b low high low high high low lpf
 xcds avdd 0 vlpf vcds vcds sum refcds ibcds s1 s1b sin sinb high high high cds
 ccmp vcds 0 30f
 

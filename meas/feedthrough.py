@@ -73,7 +73,7 @@ rcfen2 low cfen2 1k
 {bits}
 
 xint avdd 0 in out out vref ib rst rstb cfen0 cfen1 cfen2 can canb trim0 trim1 trim2 trim3 trim4 vpos vcal integrator
-xlpf avdd 0 out lpfout vref rst rstb low high low high lpf
+xlpf avdd 0 out lpfout vref rst rstb low high low high low high low high high low lpf
 xcds lpfout 0 cap_cmim w=36.5u l=36.5u
 
 vreq reqs 0 pwl(0 0 {gate_on:.6g} 0 {gate_on + edge:.6g} {{vddl}} {gate_off:.6g} {{vddl}} {gate_off + edge:.6g} 0)

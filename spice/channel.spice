@@ -2,7 +2,7 @@
 
 .subckt channel AVDD DVDD VSS IBIAS IN VREF_INT VREF_CDS VRAMP0 VPOS VCAL
 + RST S1 SIN CAN RRST AZ CLR STROBE CFEN0 CFEN1 CFEN2 CDSEN0 CDSEN1 CDSEN2 LPF1 LPF0
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMP
++ LPFT2 LPFT1 LPFT0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMP
 
 * bias
 xbias AVDD VSS IBIAS IBINT IBCDS IBRAMP IBCMP bias
@@ -24,6 +24,9 @@ xbcd1    CDSEN1_D CDSEN1 DVDD VSS sg13g2_buf_1
 xbcd2    CDSEN2_D CDSEN2 DVDD VSS sg13g2_buf_1
 xblpf0   LPF0_D   LPF0   DVDD VSS sg13g2_buf_1
 xblpf1   LPF1_D   LPF1   DVDD VSS sg13g2_buf_1
+xblpft0  LPFT0_D  LPFT0  DVDD VSS sg13g2_buf_1
+xblpft1  LPFT1_D  LPFT1  DVDD VSS sg13g2_buf_1
+xblpft2  LPFT2_D  LPFT2  DVDD VSS sg13g2_buf_1
 xbt0     TRIM0_D  TRIM0  DVDD VSS sg13g2_buf_1
 xbt1     TRIM1_D  TRIM1  DVDD VSS sg13g2_buf_1
 xbt2     TRIM2_D  TRIM2  DVDD VSS sg13g2_buf_1
@@ -46,6 +49,9 @@ xlscd1    AVDD VSS DVDD CDSEN1_D CDSEN1_H CDSEN1B_H ls_up
 xlscd2    AVDD VSS DVDD CDSEN2_D CDSEN2_H CDSEN2B_H ls_up
 xlslpf0   AVDD VSS DVDD LPF0_D   LPF0_H   LPF0B_H   ls_up
 xlslpf1   AVDD VSS DVDD LPF1_D   LPF1_H   LPF1B_H   ls_up
+xlslpft0  AVDD VSS DVDD LPFT0_D  LPFT0_H  LPFT0B_H  ls_up
+xlslpft1  AVDD VSS DVDD LPFT1_D  LPFT1_H  LPFT1B_H  ls_up
+xlslpft2  AVDD VSS DVDD LPFT2_D  LPFT2_H  LPFT2B_H  ls_up
 xlst0     AVDD VSS DVDD TRIM0_D  TRIM0_H  TRIM0B_H  ls_up
 xlst1     AVDD VSS DVDD TRIM1_D  TRIM1_H  TRIM1B_H  ls_up
 xlst2     AVDD VSS DVDD TRIM2_D  TRIM2_H  TRIM2B_H  ls_up
@@ -56,7 +62,8 @@ xlst4     AVDD VSS DVDD TRIM4_D  TRIM4_H  TRIM4B_H  ls_up
 xint AVDD VSS IN OUT OUT VREF_INT IBINT RST_H RSTB_H CFEN0_H CFEN1_H CFEN2_H
 + CAN_H CANB_H TRIM0_H TRIM1_H TRIM2_H TRIM3_H TRIM4_H VPOS VCAL integrator
 * the lpf capacitor is preset to VREF_INT in reset
-xlpf AVDD VSS OUT VLPF VREF_INT RST_H RSTB_H LPF0_H LPF0B_H LPF1_H LPF1B_H lpf
+xlpf AVDD VSS OUT VLPF VREF_INT RST_H RSTB_H LPF0_H LPF0B_H LPF1_H LPF1B_H
++ LPFT0_H LPFT0B_H LPFT1_H LPFT1B_H LPFT2_H LPFT2B_H lpf
 xcds AVDD VSS VLPF VCDS VCDS SUM VREF_CDS IBCDS S1_H S1B_H SIN_H SINB_H
 + CDSEN0_H CDSEN1_H CDSEN2_H cds
 
