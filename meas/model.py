@@ -307,11 +307,13 @@ def measure(folder, header, netlist, vddl):
     canceller = {code: runner.run(f"model_canceller_{code:02d}", f"bulroic model canceller code {code}",
                                   canceller_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
                  for code in CANCELLER_CODES}
-    lpf = runner.run("model_lpf", "bulroic model lpf", printed(deck_body("lpf_tau"), ["tau_us"]), ["tau_us"])
+    # the whole chain runs at lpf trim 100, so the model takes that code's time constant
+    lpf = runner.run("model_lpf", "bulroic model lpf", printed(deck_body("lpf_tau"), ["tau_nominal_us"]),
+                     ["tau_nominal_us"])
     ramp = runner.run("model_ramp", "bulroic model ramp", printed(deck_body("ramp_slope"), RAMP_FIGURES), RAMP_FIGURES)
     comparator = runner.run("model_comparator", "bulroic model comparator",
                             printed(deck_body("comparator"), COMPARATOR_FIGURES), COMPARATOR_FIGURES)
-    params = parameters(frontend, lpf["tau_us"], ramp, comparator, phases, canceller)
+    params = parameters(frontend, lpf["tau_nominal_us"], ramp, comparator, phases, canceller)
     channel_model.write_params(Path(folder) / "model_params.txt", params)
 
     model = channel_model.run_lines(params, model_lines(), str(Path(folder) / "model"))
