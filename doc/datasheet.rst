@@ -66,14 +66,16 @@ each).
        target is 6.5 nV/rtHz or less at the input at ss and 85 C.
      - 200 uA, 0.66 mW
    * - lpf
-     - Four rppd resistors of 66.7 kOhm (0.5/131 um) in series into a 1 pF MIM capacitor. The CDS
-       input adds 2 pF, which gives tau = 0.8 us. Two more strings lie between OUT and that
-       resistor: ten 0.5/125 um resistors worth 2.0 us, switched in by LPF1, and three 0.5/105 um
-       resistors worth 0.5 us, switched in by LPF0, so LPF[1:0] selects 0.8, 1.3, 2.8 or 3.3 us.
-       Each string is shorted by a CMOS switch (4/0.45 um and 8/0.4 um, 1.5 kOhm or less over
-       the 0.65 to 2.5 V swing of OUT) when its bit is low. A CMOS switch of 1/0.45 um and
-       2/0.4 um presets the capacitor to VREF_INT while RST is high, so that a bright line
-       leaves no residue at any setting.
+     - An rppd string of about 258 kOhm into a 1 pF MIM capacitor. The CDS input adds 2 pF, which
+       gives tau = 0.8 us. Two more strings lie between OUT and that string, 2.0 us switched in by
+       LPF1 and 0.5 us switched in by LPF0, so LPF[1:0] selects 0.8, 1.3, 2.8 or 3.3 us. Each of
+       the two is shorted by a CMOS switch (4/0.45 um and 8/0.4 um, 1.5 kOhm or less over the
+       0.65 to 2.5 V swing of OUT) when its bit is low. All three strings are cut in twelve parts
+       of their nominal value. LPFT2, LPFT1 and LPFT0 switch in four, two and one parts beside
+       eight fixed ones, through switches of the same size, so LPFT[2:0] scales every setting
+       alike from -33 to +25 % in steps of 8.3 %. Code 100 is nominal, and the code is set once
+       per part at test. A CMOS switch of 1/0.45 um and 2/0.4 um presets the capacitor to
+       VREF_INT while RST is high, so that a bright line leaves no residue at any setting.
      - none
    * - cds
      - Two-stage Miller OTA with an NMOS input pair (24/2 um, gm near 120 uS on 20 uA) and a

@@ -406,14 +406,79 @@ commit 57c433e met the comparator's rows in all eight samples and at every corne
 LPF time constants outside 10 % at the process corners
 ------------------------------------------------------
 
-The four LPF settings miss their 10 % windows at ss_hot, ss_cold and ff_cold (``signoff sim`` of
-the lpf_tau bench at each corner and code, commit bc7cb46, outside CI). At tt they read 0.812,
-1.300, 2.801 and 3.281 us, at ss_hot 0.995, 1.590, 3.418 and 4.004 us, and at ff_cold 0.653,
-1.047, 2.261 and 2.647 us. The time constant is the product of an rppd resistance and cap_cmim
-capacitance, and the kit moves each by about 10 % at its wcs and bcs corners (rppd 234, 260 and
-286 ohm per square), so a fixed RC spans -20 to +22 % whatever its switches do. The switches add
-under 1 %. No fix is in place, and the four rows stand in signoff/pending. Holding 10 % needs a
-resistor trimmed per part or an element tuned against the clock.
+The LPF's time constant is an rppd resistance times the cap_cmim capacitance of its own 1 pF and
+the CDS input's 2 pF, and the kit moves both the same way at its wcs and bcs corners (rppd 234,
+260 and 286 ohm per square, MIM about 10 %). A fixed RC therefore spans -20 to +22 %. Before the
+trim the four settings read 0.812, 1.300, 2.801 and 3.281 us at tt, but 0.995, 1.590, 3.418 and
+4.004 us at ss_hot and 0.653, 1.047, 2.261 and 2.647 us at ff_cold (``signoff sim`` of the lpf_tau
+bench at each corner and code, commit bc7cb46, outside CI), outside every 10 % window.
+
+The fix is a resistor trim that is set once per part at test. Each of the three strings of the cell
+is cut in twelve parts of its nominal value. Eight are fixed, and LPFT2, LPFT1 and LPFT0 each
+switch in a segment of four, two and one parts, so LPFT[2:0] selects 8 to 15 parts (-33 to +25 % in
+steps of 8.3 %). Every string scales alike, so one code serves all four settings, and code 100 is
+nominal at tt. The trim switches are sized as those of the setting select (4/0.45 um and 8/0.4 um,
+1.5 kOhm or less over the 0.65 to 2.5 V swing at ss_hot), against a part of about 21.5 kOhm in the
+0.8 us string. The lpf_tau bench sets the code as a test would. It reads the 0.8 us setting at code
+100, takes the code nearest 0.8 us from that ratio, runs the neighbouring codes until the nearest
+code has both neighbours run (six runs at most), and then reads the asked setting at that code.
+
+.. list-table:: LPF time constants at the chosen code (us)
+   :header-rows: 1
+
+   * - Corner
+     - 00 at LPFT 100
+     - LPFT code
+     - 00
+     - 01
+     - 10
+     - 11
+   * - tt
+     - 0.800
+     - 100
+     - 0.800
+     - 1.300
+     - 2.800
+     - 3.292
+   * - ss_hot
+     - 0.982
+     - 010
+     - 0.819
+     - 1.328
+     - 2.840
+     - 3.342
+   * - ss_cold
+     - 0.959
+     - 010
+     - 0.800
+     - 1.298
+     - 2.779
+     - 3.271
+   * - ff_cold
+     - 0.644
+     - 111
+     - 0.790
+     - 1.284
+     - 2.752
+     - 3.237
+
+The figures come from ``signoff sim signoff/bulroic.toml lpf_tau --corner X --at lpf_code=N -j 1
+--samples 0`` at every corner and code, commit c340f9b, outside CI. Every setting lies within 2.4 %
+of its value. Note that ff_cold takes the highest code, so a part beyond the kit's bcs corner
+cannot be trimmed further. At code 100 and tt the bright_line, inl_cds and noise benches read as
+before the trim (``signoff sim`` of each at tt, commit c340f9b against commit f4ac977). The
+residue was 0 against 0.007 LSB, the INL 0.0025 % FS in both, and the noise 1741.5 against
+1739.7 e-.
+
+A control vector named after a node
+-----------------------------------
+
+The first trim search in the lpf_tau bench named its code step ``step``, which is also the name of
+the bench's input node. After the first transient that name read the node's waveform, so the first
+guess was wrong and the search reached the nearest code only by walking through its neighbours. In
+the bench's own test with an ideal RC at 0.8 times its nominal value, it took five runs instead of
+three to reach code 111. The step is now ``part``, and no vector of the bench's control shares a
+name with a node.
 
 A deck parameter named after a cell
 -----------------------------------
