@@ -198,12 +198,12 @@ def canceller_capacitance(calibration, gain_v_per_pc, drive_v):
 
 
 def lpf_body(code):
-    """The lpf_tau deck at one LPF code."""
+    """The lpf_tau deck at one LPF code, read at the nominal trim that the whole chain uses."""
     body = deck_body("lpf_tau")
     setting = re.compile(r"(?m)^\.param lpf_code=\d+$")
     if len(setting.findall(body)) != 1:
         raise BenchError("the lpf_tau deck needs exactly one '.param lpf_code=' line")
-    return printed(setting.sub(f".param lpf_code={code}", body), ["tau_us"])
+    return printed(setting.sub(f".param lpf_code={code}", body), ["tau_untrimmed_us"])
 
 
 def check_taus(taus):
@@ -387,7 +387,7 @@ def measure(folder, header, netlist, vddl):
     calibration = {code: runner.run(f"model_calibration_{code:02d}", f"bulroic model calibration code {code}",
                                     calibration_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
                    for code in CALIBRATION_CODES}
-    taus = [runner.run(f"model_lpf_{code}", f"bulroic model lpf code {code}", lpf_body(code), ["tau_us"])["tau_us"]
+    taus = [runner.run(f"model_lpf_{code}", f"bulroic model lpf code {code}", lpf_body(code), ["tau_untrimmed_us"])["tau_untrimmed_us"]
             for code in LPF_CODES]
     ramp = runner.run("model_ramp", "bulroic model ramp", printed(deck_body("ramp_slope"), RAMP_FIGURES), RAMP_FIGURES)
     comparator = runner.run("model_comparator", "bulroic model comparator",

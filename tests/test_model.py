@@ -224,7 +224,7 @@ def test_lpf_deck_at_each_code():
     for code in range(4):
         text = model.lpf_body(code)
         assert f".param lpf_code={code}\n" in text and text.count(".param lpf_code=") == 1
-        assert 'echo "result tau_us $&tau_us"' in text
+        assert 'echo "result tau_untrimmed_us $&tau_untrimmed_us"' in text
 
 
 @pytest.mark.parametrize("taus", [(0.8, 1.3, 2.8), (0.8, 2.8, 1.3, 3.3), (0.0, 1.3, 2.8, 3.3), (3.3, 2.8, 1.3, 0.8)])
