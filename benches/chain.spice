@@ -25,6 +25,8 @@
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .param lpf1=0 lpf0=0 cal=0
 .param lpft2=1 lpft1=0 lpft0=0
+* CAL from line cal_from on
+.param cal_from=0
 
 * supplies and references, each through its own source resistance
 vavdd avdd 0 {vdd}
@@ -74,7 +76,7 @@ vtrim1 trim1_a 0 {trim1 * vddl}
 vtrim0 trim0_a 0 {trim0 * vddl}
 vlpf1 lpf1_a 0 {lpf1 * vddl}
 vlpf0 lpf0_a 0 {lpf0 * vddl}
-vcal cal_a 0 {cal * vddl}
+vcal cal_a 0 pwl(0 0 {t_first + cal_from * t_period - 0.5u} 0 {t_first + cal_from * t_period - 0.499u} {cal * vddl})
 
 * lpf trim, a static pin set at test
 vlpft2 lpft2 0 {lpft2 * vddl}
