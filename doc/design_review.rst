@@ -205,3 +205,25 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        its own (0.3 % in the conversion budget).
      - Row comparator_slope holds the slope to 0.997 to 1.003 in each of eight samples (0.99966
        to 1.00119 at tt).
+   * - DR16
+     - At 3.3 us and the slow corner a full-scale line leaves 6 to 12 LSB of residue when S1 scales
+       with the setting and RST does not. A 3.3 us line needs more than the 12-bit count, and the
+       3.3 us setting gives about 1200 e- rather than 1000 by the plan's own noise table.
+     - serious
+     - The lpf cell presets its capacitor to VREF_INT while RST is high, S2 scales with the LPF
+       setting (350, 570, 1225 and 1445 counts) and the sequencer's count has 13 bits.
+     - Row bright_line_residue_3p3 runs the bright-line front-end bench at LPF[1:0] = 11 with that
+       setting's S2 at ss_hot and ss_cold (0.002 LSB at ss_hot in a ``signoff sim`` outside CI).
+       The logic bench covers every LPF code. Rows noise_lpf and noise_3p3_stretch record the
+       noise at each setting (1384 e- at 3.3 us and tt, ``signoff sim`` of the noise bench).
+   * - DR17
+     - CAL with no panel attached sees a feedback factor of 0.16 to 0.24 rather than about 0.01,
+       so it misses the integrator's loop-gain error and reads about 1 % high.
+     - moderate
+     - A calibration line keeps the panel's line on IN with every gate low, and the canceller's
+       bottom plates stay down from the gate-on count to the line's end.
+     - Row cal_gain holds the calibration gain to that of a signal line of the same charge within
+       0.5 % at every corner (-0.08 % at tt, ``signoff sim`` of the cal bench at each corner). The
+       same bench with the line cut off IN read only 0.09 to 0.13 % higher than with it, so the
+       drawn integrator's loop-gain error is far below the 1 % of the finding. Row cal_line_net
+       converts one calibration line through the whole chain at tt.
