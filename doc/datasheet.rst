@@ -233,6 +233,10 @@ Pins
    * - GAIN[1:0], CDSG[1:0], TRIM[4:0], LPF[1:0], CAL
      - logic in
      - Static configuration, sampled at each line's start
+   * - LPFT[2:0]
+     - logic in
+     - LPF time-constant trim, set once per part at test and held static (100 is nominal). It
+       goes to the lpf cell through its level shifters, not through the control.
    * - GATE
      - logic out
      - TFT gate request to the panel's gate driver
