@@ -7,7 +7,7 @@
 * bias
 xbias AVDD VSS IBIAS IBINT IBCDS IBRAMP IBCMP bias
 
-* logic drivers, then shifters to AVDD
+* phases and strobe, kit buffers then fast shifters to AVDD
 xbrst    RST_D    RST    DVDD VSS sg13g2_buf_2
 xbs1     S1_D     S1     DVDD VSS sg13g2_buf_2
 xbsin    SIN_D    SIN    DVDD VSS sg13g2_buf_2
@@ -16,22 +16,6 @@ xbrrst   RRST_D   RRST   DVDD VSS sg13g2_buf_2
 xbaz     AZ_D     AZ     DVDD VSS sg13g2_buf_2
 xbclr    CLR_D    CLR    DVDD VSS sg13g2_buf_2
 xbstrobe STROBE_D STROBE DVDD VSS sg13g2_buf_2
-xbcf0    CFEN0_D  CFEN0  DVDD VSS sg13g2_buf_1
-xbcf1    CFEN1_D  CFEN1  DVDD VSS sg13g2_buf_1
-xbcf2    CFEN2_D  CFEN2  DVDD VSS sg13g2_buf_1
-xbcd0    CDSEN0_D CDSEN0 DVDD VSS sg13g2_buf_1
-xbcd1    CDSEN1_D CDSEN1 DVDD VSS sg13g2_buf_1
-xbcd2    CDSEN2_D CDSEN2 DVDD VSS sg13g2_buf_1
-xblpf0   LPF0_D   LPF0   DVDD VSS sg13g2_buf_1
-xblpf1   LPF1_D   LPF1   DVDD VSS sg13g2_buf_1
-xblpft0  LPFT0_D  LPFT0  DVDD VSS sg13g2_buf_1
-xblpft1  LPFT1_D  LPFT1  DVDD VSS sg13g2_buf_1
-xblpft2  LPFT2_D  LPFT2  DVDD VSS sg13g2_buf_1
-xbt0     TRIM0_D  TRIM0  DVDD VSS sg13g2_buf_1
-xbt1     TRIM1_D  TRIM1  DVDD VSS sg13g2_buf_1
-xbt2     TRIM2_D  TRIM2  DVDD VSS sg13g2_buf_1
-xbt3     TRIM3_D  TRIM3  DVDD VSS sg13g2_buf_1
-xbt4     TRIM4_D  TRIM4  DVDD VSS sg13g2_buf_1
 
 xlsrst    AVDD VSS DVDD RST_D    RST_H    RSTB_H    ls_up
 xlss1     AVDD VSS DVDD S1_D     S1_H     S1B_H     ls_up
@@ -41,22 +25,24 @@ xlsrrst   AVDD VSS DVDD RRST_D   RRST_H   RRSTB_H   ls_up
 xlsaz     AVDD VSS DVDD AZ_D     AZ_H     AZB_H     ls_up
 xlsclr    AVDD VSS DVDD CLR_D    CLR_H    CLRB_H    ls_up
 xlsstrobe AVDD VSS DVDD STROBE_D CLK_H    CLKB_H    ls_up
-xlscf0    AVDD VSS DVDD CFEN0_D  CFEN0_H  CFEN0B_H  ls_up
-xlscf1    AVDD VSS DVDD CFEN1_D  CFEN1_H  CFEN1B_H  ls_up
-xlscf2    AVDD VSS DVDD CFEN2_D  CFEN2_H  CFEN2B_H  ls_up
-xlscd0    AVDD VSS DVDD CDSEN0_D CDSEN0_H CDSEN0B_H ls_up
-xlscd1    AVDD VSS DVDD CDSEN1_D CDSEN1_H CDSEN1B_H ls_up
-xlscd2    AVDD VSS DVDD CDSEN2_D CDSEN2_H CDSEN2B_H ls_up
-xlslpf0   AVDD VSS DVDD LPF0_D   LPF0_H   LPF0B_H   ls_up
-xlslpf1   AVDD VSS DVDD LPF1_D   LPF1_H   LPF1B_H   ls_up
-xlslpft0  AVDD VSS DVDD LPFT0_D  LPFT0_H  LPFT0B_H  ls_up
-xlslpft1  AVDD VSS DVDD LPFT1_D  LPFT1_H  LPFT1B_H  ls_up
-xlslpft2  AVDD VSS DVDD LPFT2_D  LPFT2_H  LPFT2B_H  ls_up
-xlst0     AVDD VSS DVDD TRIM0_D  TRIM0_H  TRIM0B_H  ls_up
-xlst1     AVDD VSS DVDD TRIM1_D  TRIM1_H  TRIM1B_H  ls_up
-xlst2     AVDD VSS DVDD TRIM2_D  TRIM2_H  TRIM2B_H  ls_up
-xlst3     AVDD VSS DVDD TRIM3_D  TRIM3_H  TRIM3B_H  ls_up
-xlst4     AVDD VSS DVDD TRIM4_D  TRIM4_H  TRIM4B_H  ls_up
+
+* configuration bits, set before START and static through the line, from their pins
+xlscf0    AVDD VSS DVDD CFEN0    CFEN0_H  CFEN0B_H  ls_static
+xlscf1    AVDD VSS DVDD CFEN1    CFEN1_H  CFEN1B_H  ls_static
+xlscf2    AVDD VSS DVDD CFEN2    CFEN2_H  CFEN2B_H  ls_static
+xlscd0    AVDD VSS DVDD CDSEN0   CDSEN0_H CDSEN0B_H ls_static
+xlscd1    AVDD VSS DVDD CDSEN1   CDSEN1_H CDSEN1B_H ls_static
+xlscd2    AVDD VSS DVDD CDSEN2   CDSEN2_H CDSEN2B_H ls_static
+xlslpf0   AVDD VSS DVDD LPF0     LPF0_H   LPF0B_H   ls_static
+xlslpf1   AVDD VSS DVDD LPF1     LPF1_H   LPF1B_H   ls_static
+xlslpft0  AVDD VSS DVDD LPFT0    LPFT0_H  LPFT0B_H  ls_static
+xlslpft1  AVDD VSS DVDD LPFT1    LPFT1_H  LPFT1B_H  ls_static
+xlslpft2  AVDD VSS DVDD LPFT2    LPFT2_H  LPFT2B_H  ls_static
+xlst0     AVDD VSS DVDD TRIM0    TRIM0_H  TRIM0B_H  ls_static
+xlst1     AVDD VSS DVDD TRIM1    TRIM1_H  TRIM1B_H  ls_static
+xlst2     AVDD VSS DVDD TRIM2    TRIM2_H  TRIM2B_H  ls_static
+xlst3     AVDD VSS DVDD TRIM3    TRIM3_H  TRIM3B_H  ls_static
+xlst4     AVDD VSS DVDD TRIM4    TRIM4_H  TRIM4B_H  ls_static
 
 * front end
 xint AVDD VSS IN OUT OUT VREF_INT IBINT RST_H RSTB_H CFEN0_H CFEN1_H CFEN2_H
