@@ -108,13 +108,19 @@ each).
      - Shifter from DVDD to AVDD for every switch phase, with pull-downs six times as strong as
        the pull-ups at 1.08 V gate drive and a weak, long cross-coupled PMOS pair.
      - edges only
+   * - ls_static
+     - Shifter from DVDD to AVDD for the sixteen configuration bits (CFEN, CDSEN, TRIM, LPF, LPFT),
+       driven from their pins with no kit buffer. A DVDD inverter gives the complement, and two
+       2/0.45 um NMOS pull-downs flip a cross-coupled pair of 0.5/2 um PMOS, whose nodes are the
+       outputs. Both outputs settle within 23 ns into 50 fF (ls_static bench at tt, ss_hot, ss_cold and ff_cold, both supplies at both ends).
+     - leakage only
    * - bias
      - IBIAS (10 uA) into cascoded mirrors of 2.5 uA units, with one 10 uA output for each of
        the integrator, CDS, ramp and comparator. The ramp's output is a cascoded NMOS sink,
        which takes the current of the ramp's PMOS input mirror. No block is self-biased.
      - 0.03 mW
    * - logic
-     - Conversion control in sg13g2_stdcell, with kit buffers driving the shifters.
+     - Conversion control in sg13g2_stdcell, with kit buffers driving the phase and strobe shifters.
      - 0.10 mW (0.071 mW routed, at typical over one line, logic_flow bench of the CI run of
        commit b04a9c1, on the control before AZ and CLR were added)
 
