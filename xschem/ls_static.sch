@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l9 lab=OUTB}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=VSS}
-T {pull-downs near 10x the pull-ups at ss -20 c, 1.08 v against 3.6 v} 40 300 0 0 0.2 0.2 {}
+T {pull-downs hold 0.1 v against a fully-on pull-up at ss -20 c, 1.08 v into 3.6 v} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 260 0 0 {name=M4 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 380 260 0 0 {name=l14 lab=inb}
