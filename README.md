@@ -26,7 +26,7 @@ estimated routing load between the blocks.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 57c433e (HOME empty, 8 cores), read
+The figures below come from the clean-clone CI run of commit 1dc8bfe (HOME empty, 8 cores), read
 from its run folders. The whole chain simulates the four drawn blocks extracted (Magic's
 extraction with the fingers of each device merged) and the LPF, bias and level shifters as
 schematics. Codes are decoded from DOUT, and net is the 0.08 pC line less the dark line.
@@ -35,27 +35,31 @@ schematics. Codes are decoded from DOUT, and net is the 0.08 pC line less the da
 |---|---|---|
 | Whole-chain 0.08 pC conversion less dark, tt | net 105 (dark 39, signal 144) | conversion, tt |
 | The same at ss_hot, ss_cold and ff_cold | net 104, 104 and 105 (dark 46, 42 and 36) | conversion, each corner |
-| The same in four mismatch samples at tt | net 105, 105, 105 and 104 | conversion, tt samples 1 to 4 |
+| The same in four mismatch samples at tt | net 106, 105, 103 and 104 | conversion, tt samples 1 to 4 |
 | 0.78 pC line, then 0.08 pC read just after it | 1023 with OVR, then net 105 | range, tt (signoff/range.toml) |
 | 1.6 pC line | 1023 with OVR, UNR low | line, tt (signoff/range.toml) |
 | -30 fC and -0.8 pC lines | 0 with UNR, OVR low | line, tt (signoff/range.toml) |
+| Calibration line at TRIM 16, CF = 2 pF, less dark | net 136 codes (127.7 to 141.1) | cal_line, tt |
+| Real-number model against transistors | 1 LSB at every corner (at most 2) | model, each corner |
+| LPF time constant at LPF[1:0] = 00, 01, 10, 11, trimmed | 0.790 to 0.819, 1.283 to 1.328, 2.752 to 2.840, 3.237 to 3.342 us | lpf_tau, each corner |
+| Noise at LPF[1:0] = 00 to 11 | 1742 to 1384 e- at tt, 1978 to 1623 e- at ss_hot | noise, tt and ss_hot |
+| Calibration gain against a signal line's | -0.094 to -0.078 % (within 0.5 %) | cal, each corner |
 
 The drawn blocks' own configurations, on their extracted layouts, all ended in SIGNOFF PASS:
 
 | Configuration | Area (um2) | DRC, LVS | Rows on the extracted layout |
 |---|---|---|---|
-| signoff/integrator.toml | 29,412 | clean, match | pm_reset 69.2 to 75.2 deg (at least 60), layout fault caught |
-| signoff/cds.toml | 13,699 | clean, match | pm_cds 70.1 to 77.3 deg (at least 60), layout fault caught |
+| signoff/integrator.toml | 29,412 | clean, match | pm_reset 69.5 to 74.7 deg (at least 60), layout fault caught |
+| signoff/cds.toml | 13,699 | clean, match | pm_cds 69.7 to 77.0 deg (at least 60), layout fault caught |
 | signoff/ramp.toml | 19,449 | clean, match | inl_ramp 0.00014 to 0.00020 % FS (at most 0.25) |
-| signoff/comparator.toml | 10,177 | clean, match | line residual 0.016 to 0.048 mV in eight samples (at most 0.78), slope 0.99946 to 1.00168 (0.997 to 1.003), delay 3.95 to 9.18 ns (at most 20), 36.2 to 38.9 uA (at most 60), no hold error |
+| signoff/comparator.toml | 10,177 | clean, match | line residual 0.011 to 0.035 mV in eight samples (at most 0.78), slope 0.99947 to 1.00172 (0.997 to 1.003), delay 3.89 to 9.28 ns (at most 20), 36.2 to 38.9 uA (at most 60), no hold error |
 
-signoff/range.toml ended in SIGNOFF PASS. In signoff/bulroic.toml every spec row was met at every
-corner and in every mismatch run (model agreement 2 LSB at tt and 1 LSB at the other corners,
-model_net_75 775 codes at tt), and three of the four planted faults were caught. The fault
-ramp_bias_on_model was not: it moves every code by a third, the model bench then stops because the
-model's 75 % line passes code 1023, and a stop is no catch. That run therefore ended in SIGNOFF FAIL
-and CI exited 1 after 78 minutes. The fault now stands in signoff/pending, and no CI run has been
-made since that commit.
+signoff/range.toml and signoff/bulroic.toml also ended in SIGNOFF PASS, with every row met at
+every corner and in every mismatch run and all four of the channel's planted faults caught
+(among them the ramp-bias slip against model_net_75, which read 776 codes at tt without it), and
+CI exited 0. signoff/pending is empty. The run took 91 minutes, past the 60-minute bound (see
+Commands). The static level shifter ls_static was added after that run, and its figures are those
+of ``signoff sim`` runs outside CI (the whole-chain codes at tt and ss_cold did not move).
 
 ## Pins
 
@@ -70,6 +74,7 @@ made since that commit.
 | CLK, RST_N, START | logic in | 50 MHz count clock, asynchronous reset, line request |
 | GAIN[1:0], CDSG[1:0], TRIM[4:0] | logic in | CF of 0.5, 1, 2 or 4 pF, CDS gain of x1, x2, x4 or x8, canceller trim |
 | LPF[1:0], CAL | logic in | LPF time constant of 0.8, 1.3, 2.8 or 3.3 us, calibration line |
+| LPFT[2:0] | logic in | LPF time-constant trim in twelfths, set once per part and held static (100 nominal) |
 | GATE | logic out | TFT gate request to the panel's gate driver |
 | DOUT[9:0], VALID, OVR, UNR | logic out | Gray code, code valid, over range, under range |
 
@@ -112,24 +117,30 @@ flags, and the analog trip time where COMP rises before VALID:
 
 CI (.ci/run) installs what it uses and calls `make test`. `make test` builds, runs the measurement
 tests and then three sign-off streams side by side: signoff/range.toml on two threads (its two
-over-range lines are the longest runs), signoff/bulroic.toml on four, and the drawn blocks'
-configurations one after another on three. The whole-chain lines set the time, because the
-comparator's latch and shifters take about 110 accepted time points a strobe, so a line of 1024
-strobes takes about 40 minutes on one core. The five longest runs of the CI run on commit 57c433e
-(minutes from the run's command to the last write of its log, on one core each, with nine threads
-on eight cores):
+over-range lines are the longest runs), signoff/bulroic.toml on five, and the drawn blocks'
+configurations one after another on two. The whole-chain lines set the time. A line costs in
+proportion to its strobes, about 80 accepted time points a strobe since the whole-chain harness
+raised ngspice's charge floor to 20 fC (about 120 before), and each time point costs in proportion
+to the channel's MOS count, most of it in evaluating the kit's PSP models. The five longest runs
+of the CI run on commit 1dc8bfe (minutes from the run's command to the last write of its log, on
+one core each, with nine threads on eight cores):
 
 | Run | Minutes |
 |---|---|
-| range at tt (dark, 0.78 pC, 0.08 pC) | 49.9 |
-| line at tt, 1.6 pC | 42.8 |
-| conversion at ss_cold | 19.7 |
-| model at ss_hot (block runs, model and a whole-chain conversion) | 19.5 |
-| model at tt | 19.0 |
+| range at tt (dark, 0.78 pC, 0.08 pC) | 58.2 |
+| line at tt, 1.6 pC | 48.1 |
+| model at ss_cold (block runs, model and a whole-chain conversion) | 36.7 |
+| conversion at ss_cold | 27.1 |
+| model at tt, under the planted ramp-bias fault | 23.1 |
 
-The comparator's configuration took 2267 s for its twelve bench runs on three threads. The
-60-minute bound is not kept: the run took 78 minutes, of which the channel's faults took 1129 s
-after its spec rows, the model fault rerunning the model bench at tt.
+The 60-minute bound is not kept: that run took 91 minutes (5442 s from the start of `make test`),
+of which the channel's faults took 1396 s after its 3883 s of spec rows. The runs summed to about
+515 minutes of one core against 470 in the run of commit 57c433e, because the cuts (the charge
+floor, a comparator bench that strobes only near its trips) were outweighed by the LPF settings'
+and trim's level shifters and the calibration rows added since. The sixteen static configuration
+bits now use ls_static, six MOS in place of a buffer and a twelve-MOS ls_up each, which took a
+two-line conversion at tt from 545 to 389 s of ngspice time with the same codes (``signoff sim``
+runs outside CI).
 
 ## Tools
 
