@@ -454,6 +454,110 @@ The array covers 0.1 to 0.7 pC in 32 steps of 19.3 fC. The residual feedthrough,
 input, must be 15 fC or less with the best trim code. That code is found with a dark line by a
 search over the 32 codes, as the feedthrough testbench does at each corner and mismatch sample.
 
+Modes
+-----
+
+LPF[1:0] selects the LPF time constant, and a longer setting trades line time for noise. The LPF
+capacitor is preset to VREF_INT while RST is high, so a bright line leaves no residue at any
+setting. The time constant is an rppd resistance times MIM capacitance, which the kit's corners
+move together by about 20 %, so LPFT[2:0] trims the whole string in twelfths and is set once per
+part at test. The tau bench picks the code on the 0.8 us setting, as a test would, and every
+setting is read at that code. The figures below are from the CI run of commit 1dc8bfe.
+
+.. list-table:: LPF time constant at the trim code chosen at each corner (us)
+   :header-rows: 1
+
+   * - LPF[1:0]
+     - Nominal
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 00
+     - 0.8
+     - 0.800
+     - 0.819
+     - 0.800
+     - 0.790
+   * - 01
+     - 1.3
+     - 1.300
+     - 1.328
+     - 1.298
+     - 1.283
+   * - 10
+     - 2.8
+     - 2.800
+     - 2.840
+     - 2.779
+     - 2.752
+   * - 11
+     - 3.3
+     - 3.292
+     - 3.342
+     - 3.271
+     - 3.237
+
+The line length at each setting is in the table of Line timing. White noise falls with the
+time constant, but the integrator's 1/f noise, the CDS stage and the sampled kT/C do not, so the
+3.3 us setting reads 1384 e- rms at tt against 1742 e- at 0.8 us, not the 1000 e- of the reference
+ROIC. A breakdown of the noise bench's terms at tt (a ``signoff sim`` run outside CI) gave the CDS
+stage about 1040 e- at every setting, the largest term at 3.3 us.
+
+.. figure:: noise_lpf.png
+
+   Input-referred noise at each LPF setting, Cdet = 50 pF, CI run of commit 1dc8bfe.
+
+CAL makes a calibration line: GATE stays low and the canceller's drive stays down from count 500 to
+the line's end, so the charge C(TRIM) (VPOS - VCAL) enters the input with the signal's sign while
+the panel's line stays on IN. The cal bench reads that charge through the front end's measured
+gain. It lies 2 to 3.4 % above the MIM value, because the array's bottom-plate nets couple to IN
+in the extracted layout, and it follows the MIM corner.
+
+.. list-table:: Calibration charge (fC), CI run of commit 1dc8bfe
+   :header-rows: 1
+
+   * - TRIM
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0
+     - 101.3
+     - 111.1
+     - 111.1
+     - 91.5
+   * - 8
+     - 261.0
+     - 285.7
+     - 285.7
+     - 236.3
+   * - 16
+     - 419.8
+     - 459.5
+     - 459.4
+     - 380.1
+   * - 24
+     - 579.6
+     - 634.2
+     - 633.9
+     - 524.9
+   * - 31
+     - 720.2
+     - 787.9
+     - 787.6
+     - 652.5
+   * - step a code
+     - 19.95
+     - 21.82
+     - 21.81
+     - 18.08
+
+The five points depart from their best-fit line by at most 0.094 % of the 0.6 pC span, and the
+calibration gain agrees with that of a signal line of the same charge within 0.094 % at every
+corner. One calibration line at TRIM 16 and CF = 2 pF converts through the whole chain at tt to a
+net 136 codes.
+
 Layout
 ------
 
@@ -920,17 +1024,18 @@ characteristics, and the transfer curve from a sweep of the real-number model.
    :width: 80%
 
    INL at the CDS output against the best-fit line over nine charges, at each corner of the
-   |run|. Extracted integrator, with the LPF and CDS as schematics.
+   |run|. Extracted integrator and CDS stage, with the LPF as a schematic.
 
 .. figure:: inl_ramp.png
    :width: 80%
 
-   Ramp INL against the best-fit line over 10 to 90 % of its span, at each corner of the |run|,
-   on the earlier falling ramp. Schematic.
+   Ramp INL against the best-fit line over 10 to 90 % of its span, at each corner of the |run|.
+   Extracted ramp, with the bias as a schematic.
 
 .. figure:: noise.png
    :width: 80%
 
    Noise density at VCDS and its CDS weighting 4 sin^2(pi f T), at each corner of the |run|.
    This is a .noise estimate that covers the integrator through the CDS output and leaves out
-   comparator and quantization noise. Extracted integrator, with the LPF and CDS as schematics.
+   comparator and quantization noise. Extracted integrator and CDS stage, with the LPF as a
+   schematic, at the 0.8 us setting.
