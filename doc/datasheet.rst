@@ -982,30 +982,11 @@ present comparator and ramp are given under Blocks.
 Unmet rows
 ----------
 
-One row stands in the pending list of the sign-off configuration. Every other row was met in the
-CI run of commit b04a9c1, on the earlier design.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 14 66
-
-   * - Row
-     - Limit
-     - Best figure and state
-   * - ``conversion_mismatch``
-     - 94 to 110 codes
-     - In the CI run of commit b04a9c1, on the earlier comparator, samples 1 and 3 at tt read
-       net codes of 104 and 103. Samples 2 and 4 stopped on "timestep too small" at a comparator
-       edge (at the idle clear after the dark line, and at the signal line's first strobe) and
-       gave no value. All four samples were met in the CI run of commit 75261ef, before CF0 was
-       drawn 1 % smaller. The attempts are recorded in Design failures, section "Conversion
-       mismatch samples stopped on a time step". The present comparator has no idle timer,
-       because the control's CLR phase clears its hold latch, and the row's figure on it comes
-       from the next CI run.
-
-The stretch row for noise (1500 e- rms) is missed, at 1870 e- rms at tt and 2154 e- rms at ss_hot
-(.noise estimate on the extracted integrator with the other blocks as schematics, CI run of
-commit b04a9c1).
+No row stands in the pending list, and every row was met in the CI run of commit 1dc8bfe. Two
+stretch rows, which gate nothing, are missed: noise at 1500 e- rms or less reads 1742 e- at tt and
+1978 e- at ss_hot, and noise at the 3.3 us setting at 1000 e- rms or less reads 1384 e- at tt
+(.noise estimate on the extracted integrator and CDS stage with the LPF as a schematic, in that
+run).
 
 Performance curves
 ------------------
