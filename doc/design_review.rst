@@ -168,8 +168,8 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        against the conversion-gain row. The shorted CDS unit of the first cut could no longer
        reach the simulations once the CDS stage was drawn.
      - The faults ramp_bias_on_model, which reruns the model bench at tt, and ramp_bias_on_gain.
-       model_net_75 read 775 codes at tt in a ``signoff sim`` of the model bench before the
-       comparator was drawn; the CI run's figures and catches are in the README.
+       Both were caught in the CI run of commit 1dc8bfe, where model_net_75 read 776 codes at tt
+       without the fault (892 under it in a ``signoff sim`` of a patched copy).
    * - DR13
      - Two conversion mismatch samples stopped on "timestep too small" at the comparator's idle
        clear.
@@ -179,8 +179,8 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        zero there and the harness now inverts the phases that are high in reset, and the logic's
        clock runs inside the cosim at a 10 ns tick with a 10 ns output delay (Design failures,
        sections Operating point at ff_cold and Cosim tick).
-     - conversion_mismatch and the conversion at ff_cold. The CI run of commit 57c433e read net
-       105, 105, 105 and 104 in the four samples and 104 to 105 at the four corners, with the four
+     - conversion_mismatch and the conversion at ff_cold. The CI run of commit 1dc8bfe read net
+       106, 105, 103 and 104 in the four samples and 104 to 105 at the four corners, with the four
        drawn blocks extracted.
    * - DR14
      - out_swing_high judged only on small lines, ota_noise read through the gain from VREF_INT,
@@ -196,7 +196,7 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        nV/rtHz at ss_hot, 6.13 before), the bias rows, signoff/integrator.toml on the moved
        layout (DRC and LVS clean, pm_reset 69.2 to 75.2 deg), the extracted coupling of each trim
        bit (about 0.06 fF into IN and 0.12 fF into VREF beyond its own plate), and the README's CI
-       time.
+       time, which is still past its bound (91 minutes in the CI run of commit 1dc8bfe).
    * - DR15
      - A row on the raw spread of the trip level would fail on the Ca/Cb ratio, which is only a
        gain term.
@@ -213,9 +213,9 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
      - The lpf cell presets its capacitor to VREF_INT while RST is high, S2 scales with the LPF
        setting (350, 570, 1225 and 1445 counts) and the sequencer's count has 13 bits.
      - Row bright_line_residue_3p3 runs the bright-line front-end bench at LPF[1:0] = 11 with that
-       setting's S2 at ss_hot and ss_cold (0.002 LSB at ss_hot in a ``signoff sim`` outside CI).
+       setting's S2 at ss_hot and ss_cold (0.0006 and 0.0019 LSB in the CI run of commit 1dc8bfe).
        The logic bench covers every LPF code. Rows noise_lpf and noise_3p3_stretch record the
-       noise at each setting (1384 e- at 3.3 us and tt, ``signoff sim`` of the noise bench).
+       noise at each setting (1384 e- at 3.3 us and tt in that run).
    * - DR17
      - CAL with no panel attached sees a feedback factor of 0.16 to 0.24 rather than about 0.01,
        so it misses the integrator's loop-gain error and reads about 1 % high.
@@ -223,7 +223,8 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
      - A calibration line keeps the panel's line on IN with every gate low, and the canceller's
        bottom plates stay down from the gate-on count to the line's end.
      - Row cal_gain holds the calibration gain to that of a signal line of the same charge within
-       0.5 % at every corner (-0.08 % at tt, ``signoff sim`` of the cal bench at each corner). The
-       same bench with the line cut off IN read only 0.09 to 0.13 % higher than with it, so the
-       drawn integrator's loop-gain error is far below the 1 % of the finding. Row cal_line_net
-       converts one calibration line through the whole chain at tt.
+       0.5 % at every corner (-0.094 to -0.078 % in the CI run of commit 1dc8bfe). The same bench
+       with the line cut off IN read only 0.09 to 0.13 % higher than with it (``signoff sim`` runs
+       outside CI), so the drawn integrator's loop-gain error is far below the 1 % of the finding.
+       Row cal_line_net converts one calibration line through the whole chain at tt (net 136
+       codes in that run).
