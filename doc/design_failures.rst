@@ -529,3 +529,12 @@ ss_cold on a time step too small at the first strobes, and the trapezoidal metho
 ff_cold in the same way. The comparator bench strobes only near each trip and takes about a third
 of its former time. CI gives the channel five threads, the over-range lines two and the drawn
 blocks two.
+
+With those cuts the CI run of commit 1dc8bfe still took 91 minutes. Its whole-chain runs took
+fewer time points than before (22,264 against 28,223 for the conversion at tt) but more time for
+each, because the LPF settings, the LPF trim and their level shifters had added about a fifth to
+the channel's MOS, and in all the runs summed to about 515 minutes of one core. Sixteen of the
+channel's 24 level shifters, each twelve MOS behind a four-MOS buffer, carried static
+configuration bits. They now use ls_static, a six-MOS shifter without a buffer, which took a
+two-line conversion at tt from 545 to 389 s of ngspice time with the same codes (``signoff sim``
+runs outside CI).
