@@ -768,54 +768,39 @@ bias the fit.
 The model is compared with a whole-chain transistor conversion on the dark-subtracted code of
 0.08 pC, which must agree within 2 LSB at every corner. The model bench also prints net_75, the
 dark-subtracted conversion of 75 % of full scale, which the row model_net_75 holds to 768 codes
-within 5 % at tt. A shorted unit of the CDS input capacitor C1 is planted against that row, so a
+within 5 % at tt. A ramp-bias sink unit drawn at half its width is planted against that row, so a
 fault in a block that sets a parameter must move a figure of the model. These figures and the
 model's records are rows of the electrical characteristics. The model runs a line in about 0.25 s
 in Icarus.
 
 The model bench runs the blocks and the whole-chain conversion at the corner of its run. Its
-parameters at tt are given below with their runs. The front-end figures are from the model bench
-that ``make model-sweep`` ran at tt on commit 83d4a80 (extracted integrator, the other blocks as
-schematics), and the integrator, LPF and CDS have not changed since. The ramp and comparator
-parameters of the present design come from the next CI run of the model bench.
+parameters at tt, from the model bench of the CI run of commit 1dc8bfe (the four drawn blocks
+extracted, the LPF and bias as schematics), are given below.
 
-.. list-table:: Model parameters at tt
+.. list-table:: Model parameters at tt, CI run of commit 1dc8bfe
    :header-rows: 1
-   :widths: 26 44 30
+   :widths: 30 70
 
    * - Parameter
      - Value
-     - Run
    * - A[0], A[1], A[2], A[3]
-     - 2.0086, 1.0003, 0.4992, 0.2494 V/pC
-     - model bench, commit 83d4a80
+     - 2.0063, 0.9997, 0.4991, 0.2494 V/pC
    * - tau_tft
-     - 2.878 us
-     - model bench, commit 83d4a80
-   * - ft_on, ft_step
-     - -291.9 fC, 19.99 fC per code
-     - the nine canceller decks alone, this revision
-   * - ft_net
-     - 0.05 fC
-     - model bench, commit 83d4a80
-   * - tau_lpf
-     - 0.807 us
-     - model bench, commit 83d4a80
+     - 2.899 us
+   * - ft_on, ft_step, ft_net
+     - -298.2 fC, 19.82 fC per code, 0.77 fC
    * - tau_lpf[0] to tau_lpf[3]
-     - 0.812, 1.300, 2.801, 3.281 us
-     - model bench, commit e2c138f
+     - 0.800, 1.300, 2.800, 3.292 us (LPFT at 100)
    * - C_base, C_unit
      - 82.47 fF, 16.65 fF
-     - model bench, commit e2c138f
    * - G[0] to G[3]
-     - 1.0001, 2.0000, 3.9995, 7.9971
-     - model bench, commit 83d4a80
+     - 0.9996, 1.9388, 3.6812, 7.3348
    * - V_reset[0] to V_reset[3]
-     - 2.1986, 2.1972, 2.1942, 2.1882 V
-     - model bench, commit 83d4a80
-   * - V_held, V_start, slope, offset, gain_cmp, delay
-     - from the next CI run
-     -
+     - 2.1933, 2.1868, 2.1752, 2.1511 V
+   * - V_held, V_start, slope
+     - 0.6506 V, 0.5998 V, 1.5466 mV per count
+   * - offset, gain_cmp, delay
+     - 1.64 mV, 1.00073, 5.70 ns
 
 ft_on is the line's value at code 0, extrapolated from codes 12 to 20, and is not the residual of a
 line run at TRIM 0.
@@ -824,10 +809,11 @@ Full-range records
 ~~~~~~~~~~~~~~~~~~
 
 ``make model-sweep`` runs the model over 0 to 0.8 pC in 41 steps at every GAIN, with CDS x1 and
-TRIM 16, from the parameters of the model bench at tt. It writes the transfer curve to
-build/model/sweep.csv and its INL over 10 to 90 % of each gain's coded range to
-build/model/sweep_inl.txt. The run on commit 83d4a80, with the earlier falling ramp and
-comparator, gave the figures below. The figures of the present design come from the next sweep.
+TRIM 16, from the parameters of the model bench at tt, and at GAIN 0 at every LPF code. It writes
+the transfer curves to build/model/sweep.csv and sweep_lpf.csv and their INL over 10 to 90 % of
+each coded range to sweep_inl.txt and sweep_lpf_inl.txt. The figures below come from the sweep
+script run on the tt parameter file of the CI run of commit 1dc8bfe (outside CI). The four LPF
+codes gave the same curve, 1292.3 codes/pC and 0.049 % INL, since every setting settles fully.
 
 .. list-table:: Model sweep at tt
    :header-rows: 1
@@ -838,22 +824,22 @@ comparator, gave the figures below. The figures of the present design come from 
      - INL (% of 1023 codes)
    * - 0
      - 0.5
-     - 1280.6
-     - 0.047
+     - 1292.3
+     - 0.049
    * - 1
      - 1
-     - 637.9
-     - 0.048
+     - 644.2
+     - 0.047
    * - 2
      - 2
-     - 318.3
-     - 0.047
+     - 321.4
+     - 0.043
    * - 3
      - 4
-     - 158.8
-     - 0.050
+     - 160.6
+     - 0.048
 
-In that run the 0.78 pC line at GAIN 0 read 1023 with OVR and 0.76 pC read 1005. The model's blocks
+In that sweep the 0.78 pC line at GAIN 0 read 1023 with OVR and 0.76 pC read 1017. The model's blocks
 are linear, so its INL is the quantisation of the code alone. The nonlinearity of the transistors is
 given by the INL rows at the CDS output and on the ramp.
 
@@ -998,8 +984,8 @@ characteristics, and the transfer curve from a sweep of the real-number model.
    :width: 80%
 
    Transfer of the real-number model at each GAIN, CDS x1, with the parameters that the model
-   testbench derives from block simulations at tt (``make model-sweep`` on commit 83d4a80, outside
-   CI, with the earlier ramp and comparator). Model.
+   testbench derived from block simulations at tt in the CI run of commit 1dc8bfe (the sweep
+   script run on that parameter file, outside CI). Model.
 
 .. figure:: inl_cds.png
    :width: 80%
