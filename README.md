@@ -26,7 +26,7 @@ estimated routing load between the blocks.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 1dc8bfe (HOME empty, 8 cores), read
+The figures below come from the clean-clone CI run of commit 39bfe1c (HOME empty, 8 cores), read
 from its run folders. The whole chain simulates the four drawn blocks extracted (Magic's
 extraction with the fingers of each device merged) and the LPF, bias and level shifters as
 schematics. Codes are decoded from DOUT, and net is the 0.08 pC line less the dark line.
@@ -34,15 +34,15 @@ schematics. Codes are decoded from DOUT, and net is the 0.08 pC line less the da
 | Figure | Value | Run |
 |---|---|---|
 | Whole-chain 0.08 pC conversion less dark, tt | net 105 (dark 39, signal 144) | conversion, tt |
-| The same at ss_hot, ss_cold and ff_cold | net 104, 104 and 105 (dark 46, 42 and 36) | conversion, each corner |
-| The same in four mismatch samples at tt | net 106, 105, 103 and 104 | conversion, tt samples 1 to 4 |
+| The same at ss_hot, ss_cold and ff_cold | net 105, 104 and 105 (dark 44, 42 and 36) | conversion, each corner |
+| The same in four mismatch samples at tt | net 105, 104, 105 and 105 | conversion, tt samples 1 to 4 |
 | 0.78 pC line, then 0.08 pC read just after it | 1023 with OVR, then net 105 | range, tt (signoff/range.toml) |
 | 1.6 pC line | 1023 with OVR, UNR low | line, tt (signoff/range.toml) |
 | -30 fC and -0.8 pC lines | 0 with UNR, OVR low | line, tt (signoff/range.toml) |
 | Calibration line at TRIM 16, CF = 2 pF, less dark | net 136 codes (127.7 to 141.1) | cal_line, tt |
-| Real-number model against transistors | 1 LSB at every corner (at most 2) | model, each corner |
+| Real-number model against transistors | 1 LSB at tt, ss_cold and ff_cold, 2 at ss_hot (at most 2) | model, each corner |
 | LPF time constant at LPF[1:0] = 00, 01, 10, 11, trimmed | 0.790 to 0.819, 1.283 to 1.328, 2.752 to 2.840, 3.237 to 3.342 us | lpf_tau, each corner |
-| Noise at LPF[1:0] = 00 to 11 | 1742 to 1384 e- at tt, 1978 to 1623 e- at ss_hot | noise, tt and ss_hot |
+| Noise at LPF[1:0] = 00 to 11 | 1742 to 1384 e- at tt, 1978 to 1624 e- at ss_hot | noise, tt and ss_hot |
 | Calibration gain against a signal line's | -0.094 to -0.078 % (within 0.5 %) | cal, each corner |
 
 The drawn blocks' own configurations, on their extracted layouts, all ended in SIGNOFF PASS:
@@ -57,9 +57,9 @@ The drawn blocks' own configurations, on their extracted layouts, all ended in S
 signoff/range.toml and signoff/bulroic.toml also ended in SIGNOFF PASS, with every row met at
 every corner and in every mismatch run and all four of the channel's planted faults caught
 (among them the ramp-bias slip against model_net_75, which read 776 codes at tt without it), and
-CI exited 0. signoff/pending is empty. The run took 91 minutes, past the 60-minute bound (see
-Commands). The static level shifter ls_static was added after that run, and its figures are those
-of ``signoff sim`` runs outside CI (the whole-chain codes at tt and ss_cold did not move).
+CI exited 0 after 69 minutes, past the 60-minute bound (see Commands). signoff/pending is empty.
+The block configurations' figures in the table above are from the CI run of commit 1dc8bfe, whose
+blocks are the same.
 
 ## Pins
 
@@ -122,25 +122,23 @@ configurations one after another on two. The whole-chain lines set the time. A l
 proportion to its strobes, about 80 accepted time points a strobe since the whole-chain harness
 raised ngspice's charge floor to 20 fC (about 120 before), and each time point costs in proportion
 to the channel's MOS count, most of it in evaluating the kit's PSP models. The five longest runs
-of the CI run on commit 1dc8bfe (minutes from the run's command to the last write of its log, on
+of the CI run on commit 39bfe1c (minutes from the run's command to the last write of its log, on
 one core each, with nine threads on eight cores):
 
 | Run | Minutes |
 |---|---|
-| range at tt (dark, 0.78 pC, 0.08 pC) | 58.2 |
-| line at tt, 1.6 pC | 48.1 |
-| model at ss_cold (block runs, model and a whole-chain conversion) | 36.7 |
-| conversion at ss_cold | 27.1 |
-| model at tt, under the planted ramp-bias fault | 23.1 |
+| range at tt (dark, 0.78 pC, 0.08 pC) | 40.6 |
+| line at tt, 1.6 pC | 35.3 |
+| model at ss_cold (block runs, model and a whole-chain conversion) | 25.0 |
+| model at ss_hot | 17.3 |
+| conversion at ss_cold | 16.9 |
 
-The 60-minute bound is not kept: that run took 91 minutes (5442 s from the start of `make test`),
-of which the channel's faults took 1396 s after its 3883 s of spec rows. The runs summed to about
-515 minutes of one core against 470 in the run of commit 57c433e, because the cuts (the charge
-floor, a comparator bench that strobes only near its trips) were outweighed by the LPF settings'
-and trim's level shifters and the calibration rows added since. The sixteen static configuration
-bits now use ls_static, six MOS in place of a buffer and a twelve-MOS ls_up each, which took a
-two-line conversion at tt from 545 to 389 s of ngspice time with the same codes (``signoff sim``
-runs outside CI).
+The 60-minute bound is not kept: that run took 69 minutes (4165 s from the start of `make test`),
+of which the channel's faults took 968 s after its 3024 s of spec rows, and its runs summed to
+about 420 minutes of one core. The CI run of commit 1dc8bfe, before the sixteen static
+configuration bits moved to the six-MOS ls_static, took 91 minutes and about 515 core-minutes,
+and the run of commit 57c433e, before the charge floor, the shorter comparator bench and the LPF
+modes, 78 minutes and about 470.
 
 ## Tools
 
