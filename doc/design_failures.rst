@@ -537,4 +537,6 @@ the channel's MOS, and in all the runs summed to about 515 minutes of one core. 
 channel's 24 level shifters, each twelve MOS behind a four-MOS buffer, carried static
 configuration bits. They now use ls_static, a six-MOS shifter without a buffer, which took a
 two-line conversion at tt from 545 to 389 s of ngspice time with the same codes (``signoff sim``
-runs outside CI).
+runs outside CI). The CI run of commit 39bfe1c, with ls_static, took 69 minutes and about
+420 core-minutes, still past the bound. Its longest runs were the two over-range lines of 1024
+strobes (41 and 35 minutes) and the model bench at ss_cold (25 minutes).

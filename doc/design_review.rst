@@ -196,7 +196,7 @@ tree that closed each finding, with the integrator extracted, unless a CI run is
        nV/rtHz at ss_hot, 6.13 before), the bias rows, signoff/integrator.toml on the moved
        layout (DRC and LVS clean, pm_reset 69.2 to 75.2 deg), the extracted coupling of each trim
        bit (about 0.06 fF into IN and 0.12 fF into VREF beyond its own plate), and the README's CI
-       time, which is still past its bound (91 minutes in the CI run of commit 1dc8bfe).
+       time, which is still past its bound (69 minutes in the CI run of commit 39bfe1c).
    * - DR15
      - A row on the raw spread of the trip level would fail on the Ca/Cb ratio, which is only a
        gain term.
