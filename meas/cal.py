@@ -10,11 +10,12 @@ INL is taken against the code. A zero line and code 16 run again with the panel 
 give the gain that a calibration line off the panel would read."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from meas.inl import InlError, best_line, spice_number
 
 CODES = (0, 8, 16, 24, 31)
 SPAN_PC = 0.6
@@ -28,19 +29,9 @@ BIT_NET = "bt{}"
 BASE_UM = (7.38, 7.38)
 UNIT_UM = (3.22, 3.22)
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
-
 
 class CalError(Exception):
     pass
-
-
-def spice_number(word):
-    match = NUMBER.fullmatch(word.strip())
-    if not match:
-        raise CalError(f"'{word}' is not a number")
-    return float(match[1]) * (SUFFIXES[match[2].lower()] if match[2] else 1.0)
 
 
 def read_lines(path):
@@ -191,8 +182,8 @@ def figures(lines, cal, coupling):
         result[f"charge_fc_{code}"] = 1e3 * value
         result[f"design_fc_{code}"] = 1e3 * expected
     result["coupling_pct"] = 100 * extra[index] / mim[index]
-    slope, offset = np.polyfit(CODES, read, 1)
-    result["inl_pct"] = 100 * float(np.max(np.abs(read - (slope * np.array(CODES) + offset)))) / SPAN_PC
+    slope, _, deviation = best_line(CODES, read, CODES[0], CODES[-1])
+    result["inl_pct"] = 100 * deviation / SPAN_PC
     result["step_fc"] = 1e3 * slope
     result["gain_diff_pct"] = 100 * (read[index] / design[index] - 1)
 
@@ -215,7 +206,7 @@ def main():
     try:
         lines, cal = read_lines(Path(folder) / "cal.txt")
         result = figures(lines, cal, array_coupling(included_netlist(folder), CODES))
-    except CalError as error:
+    except (CalError, InlError) as error:
         print(f"meas.cal: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -124,48 +124,28 @@ tran 10n {2 * line:.6g}
 """
 
 
-def canceller_body(gain, code, phases):
-    """One dark line at one trim code, OUT read before the gate and once the gate edge has settled."""
+def canceller_body(gain, code, phases, calibration=False):
+    """One dark line at one trim code, OUT read before the gate and once the gate edge has settled.
+    A calibration line keeps the pixel's gate low and CAN high through the read."""
     settings = [f"cfen{bit}={level}" for bit, level in enumerate(CFEN[gain])]
     settings += [f"trim{bit}={code >> bit & 1}" for bit in range(5)]
     reset_end, gate_on, sin_end = phases["rst_end"], phases["s1_end"], phases["sin_end"]
+    if calibration:
+        row = "xgd low dvdd gd panel_gate\nvlow low 0 0"
+        start = f"alterparam t_can_end = {sin_end:.6g}\nreset\n"
+    else:
+        row = "xgd gate dvdd gd panel_gate"
+        start = ""
     return f"""
 .include $ROOT/benches/frontend.spice
 .param {' '.join(settings)}
 
 xrow gd far panel_pixel q=0
-xgd gate dvdd gd panel_gate
+{row}
 
 .control
 save out
-tran 10n {sin_end:.6g}
-meas tran out_s1 find v(out) at={gate_on - BEFORE:.6g}
-meas tran out_on find v(out) at={gate_on + SETTLED:.6g}
-meas tran out_low min v(out) from={reset_end:.6g} to={sin_end:.6g}
-meas tran out_high max v(out) from={reset_end:.6g} to={sin_end:.6g}
-{chr(10).join(f'echo "result {name} $&{name}"' for name in CANCELLER_MEASURES)}
-.endc
-"""
-
-
-def calibration_body(gain, code, phases):
-    """One calibration line at one trim code: the pixel's gate low and CAN high through the read."""
-    settings = [f"cfen{bit}={level}" for bit, level in enumerate(CFEN[gain])]
-    settings += [f"trim{bit}={code >> bit & 1}" for bit in range(5)]
-    reset_end, gate_on, sin_end = phases["rst_end"], phases["s1_end"], phases["sin_end"]
-    return f"""
-.include $ROOT/benches/frontend.spice
-.param {' '.join(settings)}
-
-xrow gd far panel_pixel q=0
-xgd low dvdd gd panel_gate
-vlow low 0 0
-
-.control
-save out
-alterparam t_can_end = {sin_end:.6g}
-reset
-tran 10n {sin_end:.6g}
+{start}tran 10n {sin_end:.6g}
 meas tran out_s1 find v(out) at={gate_on - BEFORE:.6g}
 meas tran out_on find v(out) at={gate_on + SETTLED:.6g}
 meas tran out_low min v(out) from={reset_end:.6g} to={sin_end:.6g}
@@ -385,7 +365,7 @@ def measure(folder, header, netlist, vddl):
                                   canceller_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
                  for code in CANCELLER_CODES}
     calibration = {code: runner.run(f"model_calibration_{code:02d}", f"bulroic model calibration code {code}",
-                                    calibration_body(CANCELLER_GAIN, code, phases), CANCELLER_MEASURES)
+                                    canceller_body(CANCELLER_GAIN, code, phases, calibration=True), CANCELLER_MEASURES)
                    for code in CALIBRATION_CODES}
     taus = [runner.run(f"model_lpf_{code}", f"bulroic model lpf code {code}", lpf_body(code), ["tau_untrimmed_us"])["tau_untrimmed_us"]
             for code in LPF_CODES]

@@ -201,7 +201,7 @@ def test_canceller_capacitance_refuses_a_wrong_sign():
 
 
 def test_calibration_deck_keeps_the_gate_low_and_can_high():
-    text = model.calibration_body(3, 16, phases() | {"rst_end": 6e-6})
+    text = model.canceller_body(3, 16, phases() | {"rst_end": 6e-6}, calibration=True)
     assert ".param cfen0=1 cfen1=1 cfen2=1 trim0=0 trim1=0 trim2=0 trim3=0 trim4=1" in text
     assert "xgd low dvdd gd panel_gate" in text and "vlow low 0 0" in text
     assert "alterparam t_can_end = 3.3e-05" in text
