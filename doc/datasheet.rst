@@ -462,7 +462,8 @@ capacitor is preset to VREF_INT while RST is high, so a bright line leaves no re
 setting. The time constant is an rppd resistance times MIM capacitance, which the kit's corners
 move together by about 20 %, so LPFT[2:0] trims the whole string in twelfths and is set once per
 part at test. The tau bench picks the code on the 0.8 us setting, as a test would, and every
-setting is read at that code. The figures below are from the CI run of commit 1dc8bfe.
+setting is read at that code. The figures below are from the CI run of commit 1dc8bfe, on the LPF
+schematic.
 
 .. list-table:: LPF time constant at the trim code chosen at each corner (us)
    :header-rows: 1
@@ -501,20 +502,22 @@ setting is read at that code. The figures below are from the CI run of commit 1d
 The line length at each setting is in the table of Line timing. White noise falls with the
 time constant, but the integrator's 1/f noise, the CDS stage and the sampled kT/C do not, so the
 3.3 us setting reads 1384 e- rms at tt against 1742 e- at 0.8 us, not the 1000 e- of the reference
-ROIC. A breakdown of the noise bench's terms at tt (a ``signoff sim`` run outside CI) gave the CDS
-stage about 1040 e- at every setting, the largest term at 3.3 us.
+ROIC. A breakdown of the noise bench's terms at tt (a scratch run of the noise bench with each
+device's share printed, on the lpf cell of commit bc7cb46, outside CI) gave the CDS stage about
+1040 e- at every setting, the largest term at 3.3 us.
 
 .. figure:: noise_lpf.png
 
    Input-referred noise at each LPF setting, Cdet = 50 pF, CI run of commit 1dc8bfe.
 
-CAL makes a calibration line: GATE stays low and the canceller's drive stays down from count 500 to
+CAL makes a calibration line (figures on the extracted integrator and CDS stage, with the LPF as a
+schematic): GATE stays low and the canceller's drive stays down from count 500 to
 the line's end, so the charge C(TRIM) (VPOS - VCAL) enters the input with the signal's sign while
 the panel's line stays on IN. The cal bench reads that charge through the front end's measured
 gain. It lies 2 to 3.4 % above the MIM value, because the array's bottom-plate nets couple to IN
 in the extracted layout, and it follows the MIM corner.
 
-.. list-table:: Calibration charge (fC), CI run of commit 1dc8bfe
+.. list-table:: Calibration charge (fC), CI run of commit 1dc8bfe, extracted integrator and CDS
    :header-rows: 1
 
    * - TRIM

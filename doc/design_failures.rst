@@ -526,7 +526,9 @@ The whole-chain harness now sets a floor of 20 fC, which read the same codes as 
 two-line conversions at tt, ss_cold and ff_cold in about 60 % of the time (``signoff sim`` of the
 conversion bench at each corner, outside CI). A floor of 30 fC was faster still but stopped at
 ss_cold on a time step too small at the first strobes, and the trapezoidal method stopped at
-ff_cold in the same way. The comparator bench strobes only near each trip and takes about a third
+ff_cold in the same way. A largest step of 100 ns in place of 20 ns before the conversion cut a
+dark line's points by a third at tt, but at ff_cold the second line's run stopped on "too many
+iterations without convergence" just after its START, so the step stays at 20 ns. The comparator bench strobes only near each trip and takes about a third
 of its former time. CI gives the channel five threads, the over-range lines two and the drawn
 blocks two.
 

@@ -29,7 +29,9 @@ estimated routing load between the blocks.
 The figures below come from the clean-clone CI run of commit 39bfe1c (HOME empty, 8 cores), read
 from its run folders. The whole chain simulates the four drawn blocks extracted (Magic's
 extraction with the fingers of each device merged) and the LPF, bias and level shifters as
-schematics. Codes are decoded from DOUT, and net is the 0.08 pC line less the dark line.
+schematics. The front-end benches (noise, cal) simulate the integrator and CDS stage extracted and
+the LPF as a schematic, and lpf_tau the LPF schematic alone. Codes are decoded from DOUT, and net
+is the 0.08 pC line less the dark line.
 
 | Figure | Value | Run |
 |---|---|---|
